@@ -1,0 +1,67 @@
+PY = .venv/bin/python
+BASE_PYTHON ?= python3.11
+CONFIG = signoff/sg13g2_sbd.toml
+TYPICAL_LIB = build/lib/sg13g2_sbd_tt_1p20V_25C.lib
+
+# The machine's own PDK names another kit, and the kit's ngspice .spiceinit reads this one.
+export PDK = ihp-sg13g2
+
+.NOTPARALLEL:
+.PHONY: setup kit cells extract lib views update test signoff check clean
+
+# PYTHON ENVIRONMENT
+setup: .venv/installed
+
+.venv/installed: requirements.txt
+	@$(BASE_PYTHON) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' \
+		|| { echo "$(BASE_PYTHON) is not Python 3.11; name one with BASE_PYTHON=..." >&2; exit 1; }
+	$(BASE_PYTHON) -m venv .venv
+	$(PY) -m pip install --no-input -r requirements.txt
+	touch $@
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "no kit $(PDK) under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
+
+# VIEWS
+cells: kit
+	$(PY) -m sbd.build --out build
+
+extract: kit
+	signoff extract $(CONFIG)
+
+lib: kit
+	$(PY) -m sbd.characterise --config $(CONFIG) --out build/lib
+	$(PY) -m sbd.verilog --lib $(TYPICAL_LIB) --out build/verilog
+
+views: cells extract lib
+
+update:
+	mkdir -p lef lib
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	@for model in build/verilog/*.v; do \
+		test -e $$model || { echo "no Verilog models in build/verilog" >&2; exit 1; }; \
+		cell=$$(basename $$model .v); \
+		test -d cells/$$cell || { echo "$$model has no folder cells/$$cell" >&2; exit 1; }; \
+		echo "cp $$model cells/$$cell/"; \
+		cp $$model cells/$$cell/ || exit 1; \
+	done
+
+# CHECKS
+test:
+	$(PY) -m pytest -q tests
+
+signoff: kit
+	signoff run $(CONFIG)
+
+# Sign-off runs even after a failed test, and the pending list is printed either way.
+check:
+	@status=0; \
+	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,111 @@
+Design review
+=============
+
+The architecture was reviewed before any design work by reviewers who had not worked on the plan and had only the requirements and the plan to go on. They worked concrete cases through it with the kit's models in ngspice (one of them in OpenROAD), and each finding below comes with the case that failed. Every finding led to a change of the plan, without easing any requirement.
+
+The parts built in this issue are the row template, the rule table, SBD_PC, MDelay, the characteriser, the ``mdelay_edges`` bench and its fault. Where the covering part is not built yet, the last column names the part that will carry it and its item in the order of work.
+
+Design review of the architecture
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - OpenROAD's ``remove_buffers`` deletes MDelay, whose Liberty function is a buffer. CK then follows REQ, the latches take precharged zeros and the wrapper deadlocks.
+     - high
+     - All instances of the block netlist are set dont_touch ahead of the first resizer step, and the flow runs without timing-driven placement, port buffering or timing repair. The block benches use the routed netlist with its SPEF.
+     - Test of the routed netlist against the generated one, instance by instance, and signoff ``routed``, with the first routed block (order of work item 2)
+   * - D2
+     - TSPC latch nodes float in ordinary idle time. A stored value was lost after 2.4 to 15 us at ss and after about 40 us at tt.
+     - medium
+     - The latch is made pseudo-static, with weak feedback holding each floating node.
+     - ``latch_hold`` and the 20 us stall of ``handshake``, with the TSPC latch (item 2)
+   * - D3
+     - The margin was taken from PC, one loaded C-element after REQ. Measured from REQ it can be zero or negative, so D settles after CK and the wrapper hangs on the slowest vector.
+     - medium
+     - T2 and the ``matching`` figure are taken from REQ (REQ to CK, less the slowest REQ to D, less setup).
+     - ``matching`` and the MDelay one-stage-short fault (item 4)
+   * - D4
+     - D to LACK arcs were not planned, although LACK falls when D precharges with CK high. ADD3 cannot be judged while its inputs move with PC high.
+     - medium
+     - D to LACK arcs with ``when`` conditions. ADD3 logic is checked only on vectors whose inputs change while PC is low, and ``add3_constraints`` checks its setup and hold.
+     - Signoff ``liberty``, ``logic`` and ``arcs`` with the latch (item 2), ``add3_constraints`` with ADD3 (item 3)
+   * - D5
+     - Reset of a fast-reset chain takes about one stage delay for any length, so reset over triggering falls as 1/N. A limit of 0.25 failed a sound two-stage MD_PC, which gave 0.41 to 0.48.
+     - high
+     - Each MDelay and MD_PC cell must reset within 1.5 times the triggering delay of a single stage, both taken from one run.
+     - ``mdelay_edges`` and the fast-reset-cut fault, built in this issue for MDelay. MD_PC joins the bench in item 4.
+   * - D6
+     - The ORFS platform's track file puts Metal2 on a 0.42 um pitch in x and Metal1 and Metal3 on 0.48 um in y, the transpose of the cells' pin grid.
+     - low
+     - The flow is given our own track file, with the vertical layers on a 0.48 um pitch in x and the horizontal ones on 0.42 um in y.
+     - Detailed routing with no violations in signoff ``routed``, with the first routed block (item 2)
+   * - D7
+     - With Din=Dout detection tied high, ACK still came late enough after Q settled that Q sampled at ACK was right, so ``handshake`` passed with the fault.
+     - high
+     - For each bit that changes, ``handshake`` also requires LACK to rise only after Q has crossed 90%. With the fault planted this figure is -28 ps at tt and -50 ps at ss.
+     - ``handshake`` and the Din=Dout fault (item 2)
+   * - D8
+     - A node with no keeper lost only 0.2% (tt) and 1.8% (ss) of VDD in 1 us, so a 0.9 VDD limit would have seen the fault only where charge sharing did most of the work.
+     - medium
+     - The hold lasts 10 us after the worst charge-sharing vector, with a limit of 0.95 VDD. At ss the unkept node ended between 0.66 and 0.83 VDD and the kept one at 1.00 VDD.
+     - ``add3_hold`` and the keeper-removed fault, with ADD3 (item 3)
+   * - D9
+     - A 2.507 ns CK edge with D and Q both 0 pushed Q up to 1.21 V (tt) and 0.60 V (ss), dropping LACK and passing a false 1, although the Liberty table still covered that slew.
+     - medium
+     - CK has a 0.5 ns ``max_transition``, where its index stops. The characteriser also runs the unchanged-data vector at that slew.
+     - The characteriser's test at the top CK slew and signoff ``arcs``, with the TSPC latch (item 2)
+   * - D10
+     - Simulating the 2,000-transistor block at about 7 core-seconds per ns needs about 108 core-minutes for 136 pairs at two corners, and one ss run exceeds a bench time-out.
+     - high
+     - ``matching`` simulates one wrapper at a time, with its routed loads and the slowest vectors only. The ACK spread becomes a ``make report`` study, and CI runs four pairs at tt.
+     - Budget table, with the times measured in each issue's closing note
+   * - D11
+     - The kit's 7 x 7 grid over about 42 arcs needs about 2,060 decks per corner, roughly 69 core-minutes for both corners, and the 4 x 4 constraint tables come on top.
+     - high
+     - Grids of 5 x 5 points cover only the block's range (up to 1.263 ns and 180 fF), with ``max_transition`` and ``max_capacitance`` at its edge. Constraints are scalar, and small cells share one deck for their loads.
+     - Budget table, with the times measured in each issue's closing note, starting with this issue's characteriser
+   * - D12
+     - The budget left out the faults, although each one is planted in a copy and repeats its build and its check. A shorter MDelay with a new footprint would need a new place and route.
+     - medium
+     - The budget has a row for each fault. The MDelay that is one stage short keeps the pins and footprint of the original, so its fault redraws and extracts that cell only and reruns the matching row on the existing routed loads.
+     - Budget table, with the times measured in each issue's closing note
+
+The review also worked through the parts that held: the row template against the kit's cells and rules, the ADD3 and INC3 equations, the C-element join, reset, back-to-back cycles, TSPC hold against the precharge path, ADD3 area, OpenSTA reading a ``statetable`` C-element and OpenROAD accepting a virtual clock.
+
+Second review of the plan
+-------------------------
+
+A second review of the plan raised three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Status
+   * - R1
+     - Just-in-time D gives a false LACK. The stored S2 is 0 and the new S2 is 1 on the slowest path, the other bits unchanged. T2 lets CK rise one setup time and a small margin after D, while the D == Q comparator still shows the old equality for its own delay. CK and equal are both high, all four LACK are high, SBD_ACK can set before Q changes, and INC3 may evaluate a stale S2.
+     - high
+     - In T2 and the matching row, subtract the larger of the latch setup and the delay from D to the comparator going unequal. Check with the slowest vectors that LACK of a changing bit stays low until Q has changed.
+     - Not built yet. It comes with the TSPC latch and the matching row (items 2 and 4).
+   * - R2
+     - No bench checks that MD_PC outlasts the precharge it stands in for (T3). If MD_PC triggers in 150 ps at ss while the S2 dynamic node needs 250 ps, and the environment answers ACK at once, PC rises on a partly charged node and a false 1 is latched. No row fails, because ``handshake`` holds REQ high for 20 us.
+     - high
+     - A gated row at both corners for the ADD3 wrappers and the INC3 chain with routed loads. PC falling to PCDONE, less the slowest precharge, must be greater than 0.
+     - Not built yet. It comes with MD_PC (item 4).
+   * - R3
+     - The matching margin is gated at an unstated REQ slew. REQ starts MDelay and SBD_PC, two gates with different switching thresholds. At a 1.263 ns transition (about 1.95 ps per mV at 1.08 V) a 50 mV threshold difference moves the margin by about 97 ps, more than the target margin.
+     - medium
+     - State a maximum REQ transition at the wrapper and block pins, and gate the least margin over the fastest and slowest permitted REQ edges at both corners.
+     - Studied in this issue. The REQ slew study gives the number.

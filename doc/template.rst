@@ -1,0 +1,69 @@
+Row template
+============
+
+Every cell of ``sg13g2_sbd`` is drawn on the row of the kit's ``sg13g2_stdcell``, so that it abuts a kit cell on either side, in either order and either flip. The origin is the lower left corner of the cell, the VSS rail runs along the bottom edge and the VDD rail along the top edge. The layout scripts take every number below from ``tech/rules.toml``. This note states them for the reader.
+
+Row and site
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Value
+   * - Row height
+     - 3.78 um, which holds nine 0.42 um Metal1 tracks
+   * - Site
+     - ``CoreSite``, 0.48 x 3.78 um
+   * - Cell width
+     - a whole number of sites
+   * - Boundary
+     - ``prBoundary`` rectangle from (0, 0) to (width, 3.78 um)
+   * - Supply
+     - 1.2 V
+   * - Devices
+     - thin-oxide ``sg13_lv_nmos`` and ``sg13_lv_pmos`` only
+
+No ``DigiBnd`` layer is drawn, so the general rule values of the kit apply everywhere in the cell.
+
+Rails, wells and implant
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Layer
+     - Extent
+   * - Metal1 rails
+     - 0.44 um wide, full width, centred on the top edge (VDD) and the bottom edge (VSS)
+   * - NWell
+     - y = 1.75 um to 4.17 um, from 0.24 um left of the cell to 0.24 um right of it
+   * - pSD over the PMOS region
+     - y = 1.76 um to 3.60 um, 0.07 um past both sides
+   * - pSD over the substrate tap
+     - y = -0.18 um to 0.18 um, 0.07 um past both sides
+
+These edges are exactly those of the kit's cells (we compared them with ``sg13g2_inv_1`` in the kit's GDS). The reason is abutment. Where our cell meets a kit cell, a step in NWell or pSD between the two would make a notch in the merged shape. With equal edges the merged NWell and pSD are plain strips along the row.
+
+Taps
+----
+
+Every cell ties its own wells, so no tap cell is placed and the kit's latch-up distances are met inside each cell.
+
+- A p+ strip lies under the VSS rail and an n+ strip under the VDD rail.
+- Each strip is Activ 0.30 um tall, centred on its rail, and runs the full width of the cell.
+- Each strip has one contact per site to its rail.
+
+Pins
+----
+
+- Signal pins are on Metal1, like the rails, with the label on the pin purpose.
+- Each pin offers at least two via landings on the track grid, which is 0.48 um in x and 0.42 um in y.
+- The tunable buffer's VREF enters on a Metal2 pin of its own and never on a rail.
+
+Device rows and wiring
+----------------------
+
+The device rows and wiring tracks are given in the rule table and drawn by the drawing helpers.

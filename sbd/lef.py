@@ -1,0 +1,153 @@
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+from sbd.draw import LAYERS
+
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+ROUTING = {"Metal1": "Metal1", "Metal2": "Metal2"}
+
+
+class LefError(ValueError):
+    pass
+
+
+def read_ports(cdl_path, cell):
+    """Port order and directions from the .SUBCKT and *.PININFO lines of a CDL file."""
+    text = Path(cdl_path).read_text()
+    match = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise LefError(f"{cdl_path}: no .SUBCKT {cell}")
+    ports = match.group(1).split()
+    info = re.search(rf"^\.SUBCKT\s+{re.escape(cell)}\b.*\n\*\.PININFO\s+(.*)$", text, re.M | re.I)
+    if not info:
+        raise LefError(f"{cdl_path}: no *.PININFO line after .SUBCKT {cell}")
+    directions = {}
+    for item in info.group(1).split():
+        name, _, kind = item.partition(":")
+        if kind not in DIRECTIONS:
+            raise LefError(f"{cdl_path}: pin {item} has no direction I, O or B")
+        directions[name] = DIRECTIONS[kind]
+    missing = [port for port in ports if port not in directions]
+    if missing:
+        raise LefError(f"{cdl_path}: no *.PININFO direction for {missing}")
+    return ports, directions
+
+
+def abstract(gds_path, cdl_path, cell=None):
+    layout = db.Layout()
+    layout.read(str(gds_path))
+    top = layout.cell(cell) if cell else layout.top_cell()
+    if top is None:
+        raise LefError(f"{gds_path}: no cell {cell}")
+    name = top.name
+    ports, directions = read_ports(cdl_path, name)
+    dbu = layout.dbu
+
+    def region(key):
+        index = layout.find_layer(*LAYERS[key])
+        if index is None:
+            return db.Region()
+        return db.Region(top.begin_shapes_rec(index)).merged()
+
+    boundary = region("prBoundary").bbox()
+    if boundary.empty():
+        raise LefError(f"{gds_path}: no prBoundary")
+    if boundary.left != 0 or boundary.bottom != 0:
+        raise LefError(f"{gds_path}: prBoundary does not start at the origin")
+
+    # PINS
+    pins = {}
+    for metal in ROUTING:
+        text_index = layout.find_layer(*LAYERS[f"{metal}.text"])
+        if text_index is None:
+            continue
+        metal_region = region(metal)
+        pin_region = region(f"{metal}.pin")
+        for shape in top.shapes(text_index).each():
+            if not shape.is_text():
+                continue
+            label = shape.text
+            point = db.Box(label.x - 1, label.y - 1, label.x + 1, label.y + 1)
+            if pin_region.interacting(db.Region(point)).is_empty():
+                continue
+            touched = metal_region.interacting(db.Region(point))
+            if touched.is_empty():
+                raise LefError(f"{gds_path}: label {label.string} is on no {metal}")
+            pins.setdefault(label.string, {}).setdefault(metal, db.Region())
+            pins[label.string][metal] += touched
+    for port in ports:
+        if port not in pins:
+            raise LefError(f"{gds_path}: port {port} has no labelled pin shape")
+    extra = sorted(set(pins) - set(ports))
+    if extra:
+        raise LefError(f"{gds_path}: pin labels {extra} are not ports of the CDL")
+
+    # OBSTRUCTIONS
+    obstructions = {}
+    for metal in ROUTING:
+        rest = region(metal)
+        for shapes in pins.values():
+            if metal in shapes:
+                rest -= shapes[metal]
+        if not rest.is_empty():
+            obstructions[metal] = rest
+    via = region("Via1")
+    if not via.is_empty():
+        obstructions["Via1"] = via
+
+    # TEXT
+    lines = [
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {_um(boundary.width(), dbu)} BY {_um(boundary.height(), dbu)} ;",
+        "  SYMMETRY X Y ;",
+        "  SITE CoreSite ;",
+    ]
+    for port in ports:
+        lines.append(f"  PIN {port}")
+        lines.append(f"    DIRECTION {directions[port]} ;")
+        lines.append(f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;")
+        if port in SUPPLIES:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines.append("    PORT")
+        for metal, shapes in pins[port].items():
+            lines.append(f"      LAYER {ROUTING[metal]} ;")
+            lines += _rects(shapes, dbu, "        ")
+        lines.append("    END")
+        lines.append(f"  END {port}")
+    if obstructions:
+        lines.append("  OBS")
+        for layer, shapes in obstructions.items():
+            lines.append(f"    LAYER {layer} ;")
+            lines += _rects(shapes, dbu, "      ")
+        lines.append("  END")
+    lines.append(f"END {name}")
+    return "\n".join(lines) + "\n"
+
+
+def write(gds_path, cdl_path, lef_path, cell=None):
+    body = abstract(gds_path, cdl_path, cell)
+    header = 'VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+    Path(lef_path).write_text(header + body + "\nEND LIBRARY\n")
+
+
+def _rects(region, dbu, indent):
+    boxes = []
+    for polygon in region.each():
+        for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = part.bbox()
+            if part.num_points() != 4 or db.Polygon(box) != db.Polygon(part):
+                raise ValueError("a non-rectangular piece in a Manhattan shape")
+            boxes.append(box)
+    boxes.sort(key=lambda b: (b.bottom, b.left, b.top, b.right))
+    return [f"{indent}RECT {_um(b.left, dbu)} {_um(b.bottom, dbu)} {_um(b.right, dbu)} {_um(b.top, dbu)} ;" for b in boxes]
+
+
+def _um(value, dbu):
+    text = f"{value * dbu:.3f}".rstrip("0").rstrip(".")
+    return text if text not in ("-0", "") else "0"
