@@ -18,11 +18,13 @@ X3 A N2 N3 VDD VSS sbd_mdelay_stage
 X4 A N3 N4 VDD VSS sbd_mdelay_stage
 X5 A N4 N5 VDD VSS sbd_mdelay_stage
 
-* LAST STAGE, OUTPUT SIZED FOR DRIVE
+* LAST STAGE, OUTPUT IN TWO FINGERS
 MN0 N6B N5 X6 VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MN1 X6 A VSS VSS sg13_lv_nmos w=0.50u l=0.13u ng=1 m=1
 MP0 N6B N5 VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 MP1 N6B A VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
-MN2 Z N6B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
-MP2 Z N6B VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
+MN2 Z N6B VSS VSS sg13_lv_nmos w=0.37u l=0.13u ng=1 m=1
+MN3 Z N6B VSS VSS sg13_lv_nmos w=0.37u l=0.13u ng=1 m=1
+MP2 Z N6B VDD VDD sg13_lv_pmos w=0.56u l=0.13u ng=1 m=1
+MP3 Z N6B VDD VDD sg13_lv_pmos w=0.56u l=0.13u ng=1 m=1
 .ENDS
