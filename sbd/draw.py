@@ -194,8 +194,10 @@ class Row:
             if left.kind != "diff" or right.kind != "diff":
                 raise ValueError(f"gate {column.net} needs a diffusion column on each side")
             nmos_width, pmos_width = column.widths
-            cell.box("Activ", left.x - overhang, self.nmos_bottom, right.x + overhang, self.nmos_bottom + nmos_width)
-            cell.box("Activ", left.x - overhang, self.pmos_top - pmos_width, right.x + overhang, self.pmos_top)
+            if nmos_width:
+                cell.box("Activ", left.x - overhang, self.nmos_bottom, right.x + overhang, self.nmos_bottom + nmos_width)
+            if pmos_width:
+                cell.box("Activ", left.x - overhang, self.pmos_top - pmos_width, right.x + overhang, self.pmos_top)
             cell.box("GatPoly", column.x - r.gate_length / 2, self.nmos_bottom - r.gate_endcap,
                      column.x + r.gate_length / 2, self.pmos_top + r.gate_endcap)
 
@@ -205,12 +207,14 @@ class Row:
             neighbours = [c for c in placed[max(index - 1, 0):index + 2] if c.kind == "gate"]
             if not neighbours:
                 raise ValueError("a diffusion column with no gate beside it")
-            column.nmos_strap = self._contacts(column, column.nmos, min(c.widths[0] for c in neighbours), "nmos")
-            column.pmos_strap = self._contacts(column, column.pmos, min(c.widths[1] for c in neighbours), "pmos")
+            column.nmos_strap = self._contacts(column, column.nmos, _narrowest(neighbours, 0), "nmos")
+            column.pmos_strap = self._contacts(column, column.pmos, _narrowest(neighbours, 1), "pmos")
 
     def _contacts(self, column, net, width, side):
         if net is None:
             return None
+        if not width:
+            raise ValueError(f"contacts for {net} on a {side} column with no device beside it")
         r = self.rules
         pitch = r.contact_size + r.contact_space
         count = max(1, int((width - 2 * r.contact_activ_enclosure + r.contact_space) / pitch + 1e-9))
@@ -307,6 +311,11 @@ class Row:
         half = self.via_pad / 2
         extra = r.via1_size / 2 + r.via1_metal1_endcap
         self.cell.pin(net, column.x - half, self.y(low) - extra, column.x + half, self.y(high) + extra)
+
+
+def _narrowest(gates, side):
+    widths = [gate.widths[side] for gate in gates if gate.widths[side]]
+    return min(widths) if widths else 0.0
 
 
 def _dbu(value):
