@@ -1,0 +1,2 @@
+.SUBCKT probe A Y VDD VSS
+.ENDS

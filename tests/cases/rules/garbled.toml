@@ -1,0 +1,6 @@
+[frame.grid]
+value = 0.005
+about = "manufacturing grid"
+
+[rule.gate_width
+value = 0.13
