@@ -66,4 +66,32 @@ Pins
 Device rows and wiring
 ----------------------
 
-The device rows and wiring tracks are given in the rule table and drawn by the drawing helpers.
+The drawing helpers (``sbd/draw.py``) place every transistor in one of two rows and wire it on three horizontal tracks between them. The positions below are derived from the rule table when a cell is drawn, so a change in the table moves them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Item
+     - Value
+     - Set by
+   * - NMOS row
+     - Activ from y = 0.48 um, fingers up to 0.50 um wide
+     - pSD.j from the tap implant
+   * - PMOS row
+     - Activ up to y = 3.30 um, fingers up to 0.93 um wide
+     - pSD.i below the pSD edge
+   * - Wiring tracks L, M, H
+     - y = 1.26, 1.68 and 2.10 um, on the 0.42 um routing grid
+     - M1.b and Cnt.e from the widest fingers
+   * - Gate to diffusion column
+     - 0.365 um
+     - a via pad beside a Metal1 strap (V1.c, M1.b)
+   * - Diffusion break
+     - 0.51 um between contact columns
+     - Act.b and Cnt.c
+   * - Pin columns
+     - moved right onto the 0.48 um grid
+     - the router's vertical tracks
+
+Gates of one column are common to both rows. Each contact column carries a vertical Metal1 strap, and a net that must cross a strap runs on Metal2 along one of the three tracks, with Via1 at both ends. Such Metal2 is short and horizontal, and the LEF reports it as an obstruction. Input pins are vertical Metal1 bars 0.21 um wide over two tracks, and output pins are the full-height strap of the output column, widened in the same way.
