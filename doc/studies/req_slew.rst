@@ -1,0 +1,117 @@
+REQ edge rate and the matching margin
+=====================================
+
+In each wrapper REQ drives two different gates. SBD_PC (``sbd_pc_1``) raises PC, which starts the ADD3 evaluation and so the path to the latch D pins. MDelay (``sbd_mdelay4_1``) starts the matched delay to CK. The two gates switch at different input voltages, so a slow REQ edge starts them at different times, and the matching margin (REQ to CK minus REQ to D) moves with the REQ transition time. This note measures by how much, and which end of the permitted range is the worse one.
+
+Past PC and Z the two paths no longer see REQ. SBD_PC's output inverter makes its own PC edge, and MDelay's chain makes its own CK edge, so the change of (REQ to Z) - (REQ to PC) is the whole change of the margin.
+
+Method
+------
+
+``benches/req_slew.py`` runs the schematics of both cells with the kit's models at tt (1.20 V, 25 C) and ss (1.08 V, 125 C).
+
+- Edge decks. One REQ net drives REQ of SBD_PC and A of MDelay. REQ is a straight ramp of 18.6 ps or 1.263 ns from 20% to 80%, the ends of the characterisation grid. ACK is held at 0. RN rises at 200 ps with REQ low, so PC starts at 0, and REQ rises at 1 ns. PC and Z each carry 20 fF. Delays are taken from REQ at 50% to PC and to Z at 50%, and the deck also measures MDelay's inner stage (N2 rise to N3 rise).
+- Threshold decks. Each input is swept by ``.dc`` in 1 mV steps from the state in which it acts in the protocol, and its threshold is the input voltage at which the output crosses half the supply. For REQ of SBD_PC, PC is held at 0 by a nodeset before the sweep, because the cell holds state. MDelay's A is read both at N1 (the first stage) and at Z.
+
+We also ran the edge deck at 50, 100, 200, 400 and 800 ps to see the trend between the two ends.
+
+Results
+-------
+
+.. list-table:: REQ rising, 20 fF on PC and Z
+   :header-rows: 1
+
+   * - Corner
+     - REQ 20-80%
+     - REQ to PC (ps)
+     - REQ to Z (ps)
+     - Z - PC (ps)
+     - N2 to N3 (ps)
+   * - tt
+     - 18.6 ps
+     - 212.4
+     - 364.7
+     - 152.3
+     - 67.2
+   * - tt
+     - 1.263 ns
+     - 472.9
+     - 768.1
+     - 295.2
+     - 92.2
+   * - ss
+     - 18.6 ps
+     - 340.6
+     - 589.4
+     - 248.8
+     - 108.7
+   * - ss
+     - 1.263 ns
+     - 687.4
+     - 1060.2
+     - 372.9
+     - 129.7
+
+Between the fast and the slow edge, (REQ to Z) - (REQ to PC) grows by 142.9 ps at tt and by 124.1 ps at ss. It grows with every step of the transition time (tt: 152.3, 155.1, 162.9, 173.8, 188.1, 237.1 and 295.2 ps from 18.6 ps to 1.263 ns), so neither end hides a minimum in between.
+
+.. list-table:: Switching thresholds (DC)
+   :header-rows: 1
+
+   * - Input, direction
+     - Output
+     - tt (V)
+     - tt (of VDD)
+     - ss (V)
+     - ss (of VDD)
+   * - SBD_PC REQ rising, ACK 0, RN 1, PC 0
+     - PC rises
+     - 0.613
+     - 51.1%
+     - 0.554
+     - 51.3%
+   * - SBD_PC ACK rising, REQ 1, RN 1
+     - PC falls
+     - 0.607
+     - 50.6%
+     - 0.549
+     - 50.8%
+   * - SBD_PC RN falling, REQ 1, ACK 0
+     - PC falls
+     - 0.609
+     - 50.8%
+     - 0.548
+     - 50.8%
+   * - MDelay A rising
+     - N1 rises
+     - 0.657
+     - 54.7%
+     - 0.592
+     - 54.8%
+   * - MDelay A rising
+     - Z rises
+     - 0.657
+     - 54.7%
+     - 0.593
+     - 54.9%
+
+MDelay holds no state, so its DC threshold is the same for A falling.
+
+Discussion
+----------
+
+Two effects delay MDelay more than SBD_PC on a slow edge.
+
+- MDelay's first stage is a NAND2 with both inputs on A, two series NMOS against two parallel PMOS, so it switches 3.6% of VDD higher than SBD_PC's REQ input. On the 2.1 ns full ramp of the slow edge that alone is about 76 ps at tt.
+- Every later stage also has A in its NMOS stack. While A is still rising, the chain ripples through partly open devices, so the inner stage grows from 67.2 to 92.2 ps at tt and from 108.7 to 129.7 ps at ss.
+
+A slow REQ edge therefore widens the matching margin, and the fastest edge is the worst case for T2. For the rule on the wrapper pins this gives:
+
+- The matching row is run with the fastest REQ transition that the wrapper accepts (18.6 ps on the characterisation grid), since the margin is smallest there.
+- A maximum REQ transition is still stated at the wrapper pins, 1.263 ns, because that is where the characterised tables end. The margin does not set it, since the margin grows by 124 to 143 ps up to that point.
+
+Not covered
+-----------
+
+- Schematics only, with 20 fF on PC and Z. The wrapper's routed loads and the extracted cells will shift the numbers, and the matching row on routed loads is where the margin itself is gated.
+- Only the rising REQ edge was run. The falling edge resets MDelay and reaches SBD_ACK, and belongs to the handshake bench.
+- The D path past PC (ADD3, the latch setup) was not simulated. It sees REQ only through PC, whose edge SBD_PC makes itself.

@@ -2,7 +2,7 @@
 
 `sg13g2_sbd` is a small standard-cell library for IHP SG13G2. It rebuilds the semi-bundled delay (SBD) wrapper and the domino datapath of Yang and Brunvand, "Using Dynamic Domino Circuits in Self-Timed Systems" (GLSVLSI 2003), as cells that abut `sg13g2_stdcell` on its 3.78 um row and run at 1.2 V on thin-oxide devices. Every cell is drawn by a `klayout.db` script from one rule table, characterised with ngspice on its own extracted netlist at the typical and slow corners, and proved in the paper's example block, a 12-bit self-timed adder of ADD3 and INC3 stages. Our main concern is that each matched delay tracks the logic it stands in for.
 
-The library so far contains the row template, the rule table, `sbd_pc_1` (SBD_PC generalized C-element) and `sbd_mdelay6_1` (MDelay fast-reset chain). Everything else of the plan stands on the pending list.
+The library so far contains the row template, the rule table, `sbd_pc_1` (SBD_PC generalized C-element) and `sbd_mdelay4_1` (MDelay, a four-stage fast-reset chain). Everything else of the plan stands on the pending list.
 
 ## Getting started
 
