@@ -108,4 +108,4 @@ A second review of the plan raised three more cases.
      - The matching margin is gated at an unstated REQ slew. REQ starts MDelay and SBD_PC, two gates with different switching thresholds. At a 1.263 ns transition (about 1.95 ps per mV at 1.08 V) a 50 mV threshold difference moves the margin by about 97 ps, more than the target margin.
      - medium
      - State a maximum REQ transition at the wrapper and block pins, and gate the least margin over the fastest and slowest permitted REQ edges at both corners.
-     - Studied in this issue. The REQ slew study gives the number.
+     - Wrong in sign for our cells. MDelay's A switches at 54.7% of VDD and SBD_PC's REQ at 51.1%, and A also sits in every stage's NMOS stack, so a slow REQ delays CK more than PC. From an 18.6 ps to a 1.263 ns edge the margin grows by 143 ps at tt and 124 ps at ss (schematic, 20 fF loads, ``benches/req_slew.py``, the study of the REQ edge rate). The fastest edge is the worst case. The wrapper pins state 1.263 ns as the maximum REQ transition, and the ``matching`` row will still run both ends of the range (pending row ``brief:rule:R3`` until it exists).
