@@ -2,12 +2,14 @@ PY = .venv/bin/python
 BASE_PYTHON ?= python3.11
 CONFIG = signoff/sg13g2_sbd.toml
 TYPICAL_LIB = build/lib/sg13g2_sbd_tt_1p20V_25C.lib
+SLOW_LIB = build/lib/sg13g2_sbd_ss_1p08V_125C.lib
+CELLS = $(shell $(PY) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/library.toml", "rb"))))' 2>/dev/null)
 
 # The machine's own PDK names another kit, and the kit's ngspice .spiceinit reads this one.
 export PDK = ihp-sg13g2
 
 .NOTPARALLEL:
-.PHONY: setup kit cells extract lib views update test signoff check clean
+.PHONY: setup kit cells extract lib datasheets views update test signoff check clean
 
 # PYTHON ENVIRONMENT
 setup: .venv/installed
@@ -34,7 +36,10 @@ lib: kit
 	$(PY) -m sbd.characterise --config $(CONFIG) --out build/lib
 	$(PY) -m sbd.verilog --lib $(TYPICAL_LIB) --out build/verilog
 
-views: cells extract lib
+datasheets:
+	$(PY) -m sbd.datasheet --lib tt=$(TYPICAL_LIB) --lib ss=$(SLOW_LIB) --kit-root $(PDK_ROOT) --out build/datasheets $(CELLS)
+
+views: cells extract lib datasheets
 
 update:
 	mkdir -p lef lib
@@ -46,6 +51,12 @@ update:
 		test -d cells/$$cell || { echo "$$model has no folder cells/$$cell" >&2; exit 1; }; \
 		echo "cp $$model cells/$$cell/"; \
 		cp $$model cells/$$cell/ || exit 1; \
+	done
+	@for sheet in build/datasheets/*.rst; do \
+		test -e $$sheet || { echo "no datasheets in build/datasheets" >&2; exit 1; }; \
+		cell=$$(basename $$sheet .rst); \
+		echo "cp $$sheet cells/$$cell/datasheet.rst"; \
+		cp $$sheet cells/$$cell/datasheet.rst || exit 1; \
 	done
 
 # CHECKS

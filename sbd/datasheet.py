@@ -22,11 +22,21 @@ class DatasheetError(ValueError):
     pass
 
 
+UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW"}
+
+
 def read_library(path):
     try:
-        return parse_liberty(Path(path).read_text())
+        library = parse_liberty(Path(path).read_text())
     except FileNotFoundError:
         raise DatasheetError(f"{path}: Liberty file not found") from None
+    for key, expected in UNITS.items():
+        if str(library[key]).strip('"') != expected:
+            raise DatasheetError(f"{path}: {key} is {library[key]}, the tables assume {expected}")
+    load = library.get_attributes("capacitive_load_unit")
+    if not load or numbers(load[0]) != [1.0] or "pf" not in str(load[0]).lower():
+        raise DatasheetError(f"{path}: capacitive_load_unit is not (1, pf)")
+    return library
 
 
 def find_cell(library, name):
@@ -177,7 +187,7 @@ def tables(cell_name, libraries, kit_names, kit_libraries):
 
     # AREA AND LEAKAGE
     lines += ["Area and leakage", "", ".. list-table::", "   :header-rows: 1", "",
-              "   * - Cell", "     - Area (um2)", *[f"     - Worst leakage {c} (nW)" for c in corners]]
+              "   * - Cell", "     - Area (um2)", *[f"     - Worst leakage {c} (pW)" for c in corners]]
     rows = [(cell_name, cells)]
     for name in kit_names:
         rows.append((name, {c: find_cell(kit_libraries[c], name) for c in corners}))

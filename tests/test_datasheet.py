@@ -76,3 +76,8 @@ def test_sheet_gets_tables_between_its_markers(tmp_path):
     text = out.read_text()
     assert "   * - A to Y rise\n     - 50.0\n     - 20.0" in text
     assert text.endswith(f"{datasheet.END}\n\nAfter.\n")
+
+
+def test_library_in_other_units_fails():
+    with pytest.raises(datasheet.DatasheetError, match="leakage_power_unit"):
+        datasheet.read_library(CASES / "nanowatt.lib")

@@ -1,5 +1,6 @@
 library (probe) {
   time_unit : "1ns" ;
+  leakage_power_unit : "1pW" ;
   capacitive_load_unit (1, pf) ;
   lu_table_template (delay_2x2) {
     variable_1 : input_net_transition ;
