@@ -1,0 +1,171 @@
+import time
+from collections import defaultdict
+from pathlib import Path
+
+from . import cell as cells
+from .config import cell_width, ROW_HEIGHT
+from .cell import CellError
+from .deck import LOADS, SLEWS, ArcDeck, LeakageDeck, MeasurementError, PinDeck, subckt_ports
+from .liberty import CellTables, write
+from .run import run_all
+
+
+def state_code(cell, state, leave_out=None):
+    return state.label(cell, leave_out).replace("=", "").replace(" ", "")
+
+
+def check_limits(cell):
+    """The cell's max_transition and max_capacitance must be the tops of the table indices."""
+    if cell.max_transition != SLEWS[-1]:
+        raise CellError(f"{cell.where}: max_transition {cell.max_transition} ns is not the top of the slew "
+                        f"index, {SLEWS[-1]} ns")
+    if cell.max_capacitance != LOADS[-1]:
+        raise CellError(f"{cell.where}: max_capacitance {cell.max_capacitance} pF is not the top of the load "
+                        f"index, {LOADS[-1]} pF")
+
+
+def plan(cell, corner, netlist):
+    """Every deck of one cell at one corner."""
+    check_limits(cell)
+    ports = subckt_ports(netlist, cell.name)
+    base = f"{corner.name}/{cell.name}"
+    decks = []
+    for arc in cell.arcs:
+        for edge in arc.edges:
+            for side in cell.side_states(arc, edge):
+                code = state_code(cell, side.before, arc.source)
+                state = side.before.label(cell, arc.source)
+                for index, slew in enumerate(SLEWS):
+                    folder = f"{base}/{arc.source}_{arc.target}_{edge}{'_' + code if code else ''}_slew{index}"
+                    label = (f"cell {cell.name}, arc {arc.name} {edge}"
+                             f"{' (' + state + ')' if state else ''}, slew {slew} ns, corner {corner.name}")
+                    decks.append(ArcDeck(cell, corner, netlist, ports, folder, label, arc, edge, side, slew))
+    for pin in cell.inputs:
+        for state in cell.rest_states():
+            if state.inputs[cell.inputs.index(pin)] != 0:
+                continue
+            code = state_code(cell, state, pin)
+            label = f"cell {cell.name}, pin {pin} ({state.label(cell, pin)}), corner {corner.name}"
+            decks.append(PinDeck(cell, corner, netlist, ports, f"{base}/pin_{pin}_{code}", label, pin, state))
+    decks.append(LeakageDeck(cell, corner, netlist, ports, f"{base}/leakage",
+                             f"cell {cell.name}, leakage, corner {corner.name}"))
+    return decks
+
+
+def slowest(candidates):
+    """Per table point, the delay of the slowest candidate, with that candidate's slew and energy.
+
+    Each candidate is (label, {"delay", "transition", "energy": rows of slews by columns of loads}).
+    An equal delay keeps the earlier candidate.
+    """
+    if not candidates:
+        raise ValueError("no side state to choose from")
+    first = candidates[0][1]["delay"]
+    chosen = {key: [[None] * len(line) for line in first] for key in ("delay", "transition", "energy", "state")}
+    for row, line in enumerate(first):
+        for column in range(len(line)):
+            label, tables = max(candidates, key=lambda candidate: candidate[1]["delay"][row][column])
+            for key in ("delay", "transition", "energy"):
+                chosen[key][row][column] = tables[key][row][column]
+            chosen["state"][row][column] = label
+    return chosen
+
+
+def greatest(rows):
+    """Per column, the greatest value of any row."""
+    if not rows:
+        raise ValueError("nothing to choose from")
+    return [max(column) for column in zip(*rows)]
+
+
+def internal(supply, window, leakage):
+    """Energies in pJ less the leakage of the state that the window ends in (pW over ns)."""
+    return [value - leakage * window * 1e-9 for value in supply]
+
+
+def assemble(cell, area, outcomes, corner):
+    """Liberty tables of one cell at one corner from its deck outcomes."""
+    tables = CellTables(cell, area)
+    arc_rows = defaultdict(dict)
+    pins = defaultdict(list)
+    leakage = None
+    for outcome in outcomes:
+        deck = outcome.deck
+        if isinstance(deck, ArcDeck):
+            key = (deck.arc, deck.edge, deck.side)
+            arc_rows[key][SLEWS.index(deck.slew)] = outcome.results
+        elif isinstance(deck, PinDeck):
+            pins[deck.pin].append(outcome.results)
+        else:
+            leakage = dict(outcome.results)
+    if leakage is None:
+        raise MeasurementError(f"cell {cell.name}, leakage, corner {corner.name}: no measurement")
+    tables.leakage = [(cell.condition(state), power) for state, power in leakage.items()]
+
+    for arc in cell.arcs:
+        edges = {}
+        for edge in arc.edges:
+            candidates = []
+            for side in cell.side_states(arc, edge):
+                rows = arc_rows[(arc, edge, side)]
+                if sorted(rows) != list(range(len(SLEWS))):
+                    raise MeasurementError(f"cell {cell.name}, arc {arc.name} {edge}, corner {corner.name}: "
+                                           f"only slews {sorted(rows)} measured")
+                candidates.append((side.before.label(cell, arc.source), {
+                    "delay": [rows[index]["delay"] for index in range(len(SLEWS))],
+                    "transition": [rows[index]["transition"] for index in range(len(SLEWS))],
+                    "energy": [internal(rows[index]["supply"], rows[index]["window"], leakage[side.after])
+                               for index in range(len(SLEWS))],
+                }))
+            edges[edge] = slowest(candidates)
+        tables.arcs.append((arc, edges))
+
+    for pin in cell.inputs:
+        found = pins[pin]
+        if not found:
+            raise MeasurementError(f"cell {cell.name}, pin {pin}, corner {corner.name}: no measurement")
+        tables.capacitance[pin] = {}
+        for edge in ("rise", "fall"):
+            values = [value for result in found for value in result[edge]["capacitance"]]
+            tables.capacitance[pin][edge] = sum(values) / len(values)
+        passive = {}
+        for edge in cell.passive_edges(pin):
+            windows = [result[edge] for result in found]
+            if not all(window["passive"] for window in windows):
+                raise MeasurementError(f"cell {cell.name}, pin {pin} {edge}, corner {corner.name}: "
+                                       f"an output moved in a passive window")
+            passive[edge] = greatest([internal(window["supply"], window["window"], leakage[window["after"]])
+                                      for window in windows])
+        tables.passive[pin] = passive
+    return tables
+
+
+def characterise(config, out, work, cell_names, corners, jobs, root="."):
+    """Runs every deck and writes one Liberty file per corner.
+
+    Returns the deck count, wall seconds and CPU seconds summed over the decks of each corner, the files
+    written, and the wall seconds of the whole run.
+    """
+    root = Path(root)
+    descriptions = [cells.load(root / "cells" / name / "liberty.toml", name) for name in cell_names]
+    areas = {cell.name: cell_width(root, cell.name) * ROW_HEIGHT for cell in descriptions}
+    decks = []
+    for corner in corners:
+        for cell in descriptions:
+            decks += plan(cell, corner, config.netlist(cell.name))
+
+    start = time.monotonic()
+    outcomes = run_all(decks, root / work, jobs)
+    elapsed = time.monotonic() - start
+
+    statistics = {}
+    written = []
+    for corner in corners:
+        mine = [outcome for outcome in outcomes if outcome.deck.corner is corner]
+        statistics[corner.name] = (len(mine), sum(o.wall for o in mine), sum(o.cpu for o in mine))
+        library = []
+        for cell in descriptions:
+            library.append(assemble(cell, areas[cell.name],
+                                    [outcome for outcome in mine if outcome.deck.cell is cell], corner))
+        written.append(write(root / out / Path(corner.lib).name, corner, library))
+    return statistics, written, elapsed

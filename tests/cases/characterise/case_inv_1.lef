@@ -1,0 +1,10 @@
+VERSION 5.7 ;
+
+MACRO case_inv_1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  SIZE 1.44 BY 3.78 ;
+  SITE CoreSite ;
+END case_inv_1
+
+END LIBRARY

@@ -1,0 +1,86 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from sbd.characterise import cell
+from sbd.characterise.deck import LOADS, SLEWS, Corner
+from sbd.characterise.liberty import CellTables, condition_name, write
+
+ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+CORNER = Corner("ss", "ss", 1.08, 125, "build/lib/sg13g2_sbd_ss_1p08V_125C.lib")
+
+
+def grid(base):
+    return [[base + slew + 2 * load for load in LOADS] for slew in SLEWS]
+
+
+def made_up(description, area):
+    tables = CellTables(description, area)
+    tables.leakage = [(description.condition(state), 100.0 + index)
+                      for index, state in enumerate(description.rest_states())]
+    for pin in description.inputs:
+        tables.capacitance[pin] = {"rise": 0.002, "fall": 0.0022}
+        tables.passive[pin] = {edge: [0.001] * len(SLEWS) for edge in description.passive_edges(pin)}
+    for arc in description.arcs:
+        tables.arcs.append((arc, {edge: {"delay": grid(0.1), "transition": grid(0.02), "energy": grid(0.003)}
+                                  for edge in arc.edges}))
+    return tables
+
+
+@pytest.fixture
+def library(tmp_path):
+    cells = [made_up(cell.load(ROOT / "cells" / "sbd_pc_1" / "liberty.toml"), 30.8448),
+             made_up(cell.load(CASES / "case_inv_1.toml", "case_inv_1"), 5.4432)]
+    return write(tmp_path / "case.lib", CORNER, cells)
+
+
+def test_condition_name_follows_the_kit():
+    assert condition_name(CORNER) == "ss_1p08V_125C"
+    assert condition_name(Corner("tt", "tt", 1.2, 25, "")) == "tt_1p20V_25C"
+    assert condition_name(Corner("ff", "ff", 1.32, -40, "")) == "ff_1p32V_m40C"
+
+
+def test_second_reader_finds_the_written_values(library):
+    parsed = parse_liberty(library.read_text())
+    assert parsed.args == ["sg13g2_sbd_ss_1p08V_125C"]
+    cells = {group.args[0]: group for group in parsed.get_groups("cell")}
+    assert set(cells) == {"sbd_pc_1", "case_inv_1"}
+    pc = cells["sbd_pc_1"]
+    assert float(pc["area"]) == pytest.approx(30.8448)
+    assert len(pc.get_groups("leakage_power")) == 9
+    pins = {pin.args[0]: pin for pin in pc.get_groups("pin")}
+    assert float(pins["REQ"]["capacitance"]) == pytest.approx(0.0021)
+    assert pins["REQ"].get_groups("internal_power")[0].get_groups("fall_power")
+    timings = pins["PC"].get_groups("timing")
+    assert [timing["related_pin"].value for timing in timings] == ["REQ", "ACK", "RN"]
+    assert timings[0]["when"].value == "!ACK&RN"
+    assert not timings[0].get_groups("cell_fall")
+    values = timings[1].get_groups("cell_fall")[0].get_array("values")
+    assert values[4][4] == pytest.approx(0.1 + SLEWS[4] + 2 * LOADS[4])
+    assert pc.get_groups("statetable")[0].args == ["REQ ACK RN", "IQ"]
+    inverter_pins = {pin.args[0]: pin for pin in cells["case_inv_1"].get_groups("pin")}
+    assert inverter_pins["Y"]["function"].value == "!A"
+
+
+def test_opensta_reads_it_with_no_warning(library, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {library}\nreport_lib_cell sg13g2_sbd_ss_1p08V_125C/sbd_pc_1\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert "ACK -> PC" in output
+
+
+def test_opensta_warning_would_be_seen(library, tmp_path):
+    broken = tmp_path / "broken.lib"
+    broken.write_text(library.read_text().replace("timing_sense : positive_unate;", "timing_sense : sideways;", 1))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {broken}\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True)
+    assert "warning" in (result.stdout + result.stderr).lower()
