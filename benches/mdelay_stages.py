@@ -8,6 +8,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from sbd.characterise.run import RunError, spiceinit as kit_spiceinit
+
 KIT = "ihp-sg13g2"
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "mdelay_edges.sp"
@@ -125,13 +127,10 @@ def header(corner):
 # RUNS
 
 def spiceinit():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise StageError("PDK_ROOT is not set")
-    path = Path(root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not path.is_file():
-        raise StageError(f"the kit's .spiceinit is not under $PDK_ROOT/{KIT}")
-    return path
+    try:
+        return kit_spiceinit()
+    except RunError as error:
+        raise StageError(str(error)) from None
 
 
 def run(name, title, body, corner, work, names):
