@@ -1,0 +1,35 @@
+Second simulations of figures that sign-off does not repeat
+===========================================================
+
+Sign-off simulates every Liberty table again at one grid point and at any sharp bend, and it runs our benches itself. Two kinds of figure that we report are not simulated again by it. The datasheet delays are read between grid points, and the REQ falling energy of ``sbd_pc_1`` is noted by sign-off as not simulated, since no allowed input sequence shows it. Each is compared once with a direct ngspice run on the netlist that ``signoff extract`` writes, at tt (1.20 V, 25 C). The MDelay bench figures have their own comparison in the study of the MDelay stages.
+
+Both comparisons are pytest tests and run in every ``make check``, after ``make views``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 15 15 20
+
+   * - Figure
+     - Test
+     - Liberty or datasheet
+     - Direct run
+     - Bound
+   * - ``sbd_mdelay4_1`` A to Z rise, 100 ps input, 10 fF
+     - ``tests/test_datasheet_point.py``
+     - 412.5 ps
+     - 416.5 ps
+     - within 5%
+   * - ``sbd_mdelay4_1`` A to Z fall, 100 ps input, 10 fF
+     - ``tests/test_datasheet_point.py``
+     - 87.7 ps
+     - 90.1 ps
+     - within 5%
+   * - ``sbd_pc_1`` REQ falling energy, 96.6 ps input, greatest over the states
+     - ``tests/test_passive_energy.py``
+     - 1.47 fJ
+     - 1.37 fJ
+     - within 10%
+
+The datasheet point lies between the grid points of both indices (96.6 and 329.4 ps, 1 and 23.4 fF), so the first two rows test the interpolation as well as the tables. The direct run also requires the rise to be more than twice the fall, which a swapped edge would break.
+
+For the energy, the direct run sets each state in which REQ can fall without moving PC (RN and ACK each at 0 and 1, with PC held high in the state RN = 1, ACK = 0), integrates the supply current over 1 ns from the start of the edge and subtracts the charge of the quiet nanosecond before it. The characteriser takes its window and its leakage differently, which explains most of the 8% between the two. The values above are those of the runs made on commit 992f2f9 of this issue.
