@@ -108,4 +108,41 @@ A second review of the plan raised three more cases.
      - The matching margin is gated at an unstated REQ slew. REQ starts MDelay and SBD_PC, two gates with different switching thresholds. At a 1.263 ns transition (about 1.95 ps per mV at 1.08 V) a 50 mV threshold difference moves the margin by about 97 ps, more than the target margin.
      - medium
      - State a maximum REQ transition at the wrapper and block pins, and gate the least margin over the fastest and slowest permitted REQ edges at both corners.
-     - Wrong in sign for our cells. MDelay's A switches at 54.7% of VDD and SBD_PC's REQ at 51.1%, and A also sits in every stage's NMOS stack, so a slow REQ delays CK more than PC. From an 18.6 ps to a 1.263 ns edge the margin grows by 143 ps at tt and 124 ps at ss (schematic, 20 fF loads, ``benches/req_slew.py``, the study of the REQ edge rate). The fastest edge is the worst case. The wrapper pins state 1.263 ns as the maximum REQ transition, and the ``matching`` row will still run both ends of the range (pending row ``brief:rule:R3`` until it exists).
+     - Wrong in sign for our cells. MDelay's A switches at 54.7% of VDD and SBD_PC's REQ at 51.1%, and A also sits in every stage's NMOS stack, so a slow REQ delays CK more than PC. From an 18.6 ps to a 1.263 ns edge the margin grows by 143 ps at tt and 124 ps at ss (schematic, 20 fF loads, ``benches/req_slew.py``, the study of the REQ edge rate). The fastest edge is the worst case. The maximum REQ transition is now set by MDelay A (96.6 ps, finding F1 below), and the ``matching`` row will still run both ends of the range (pending row ``brief:rule:R3`` until it exists).
+
+Review of the first two cells
+-----------------------------
+
+The departures of the first two cells from the plan were reviewed in the same way: the device rows and three wiring tracks of the drawing helpers, Metal2 inside cells, the fully static SBD_PC with RN to PC arcs, the four-stage MDelay and the per-corner Liberty names. The reviewer ran the extracted cells in ngspice at tt and ss, routed a 105-instance test block in OpenROAD at up to 88% utilization (every pin reached, no violation, clean in the kit's DRC) and ran the kit's DRC on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The reset-edge limit of MDelay held only for a sharp A. A falling A of 157 ps (20-80%) gave a reset of 1.52 times one stage at tt, and 253 ps gave 1.57 at ss. At the Liberty ``max_transition`` of 1.263 ns the ratio was 2.10 at tt.
+     - medium
+     - A of ``sbd_mdelay4_1`` has a ``max_transition`` of 96.6 ps, its table index ends there, and ``mdelay_edges`` also runs A at that edge. The block must drive each REQ within it.
+     - ``mdelay_reset_ratio_slow_edge`` (1.28 at tt, 1.11 at ss), OpenSTA's slew check on the routed block (pending row ``brief:block:req_drive``)
+   * - F2
+     - RN released 100 ps after REQ rises delays PC by 88 ps at tt, more than one MDelay stage, so the first result after reset can be latched before ADD3 has evaluated. Nothing checks the order.
+     - low
+     - RN must be released before REQ rises. A bench row and the Liberty or testbench check come with SBD_ACK, which shares the reset.
+     - Pending row ``brief:liberty:sbd_pc_1:rn_recovery``
+   * - F3
+     - Pin A of MDelay offered one via landing, because the cell's own Via1 and Metal2 covered the second track of the pin bar.
+     - low
+     - The Metal2 bus of A is drawn as a pin shape of A, which gives 21 landings.
+     - ``tests/test_lef.py``, which counts the landings of every signal pin on the track grid and fails below two
+   * - F4
+     - A low pulse of 66 to 74 ps on A (tt) leaves the chain part-reset and gives early Z edges, and a REQ pulse of 170 ps or more latches PC high with no CK. The four-phase protocol rules both out, so only a glitch can cause them.
+     - low
+     - ``min_pulse_width`` on A and REQ in Liberty and ``$width`` checks in the models.
+     - Pending row ``brief:liberty:min_pulse_width``
+
+Among the cases that held were the bench itself (reproduced at 1.054 and 0.951), 20 fF on Z against routed CK wires of 2.3 to 8.1 fF, the complementary networks and power-up of SBD_PC, REQ rising right after ACK falls, Metal2 inside the cells against vertical routes and abutment, and OpenSTA reading both corner libraries.

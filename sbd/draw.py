@@ -298,12 +298,17 @@ class Row:
         low = y - end if toward == "up" else y + end - length
         self.cell.box("Metal1", column.x - self.via_pad / 2, low, column.x + self.via_pad / 2, low + length)
 
-    def metal2(self, track, first, last):
+    def metal2(self, track, first, last, pin=None):
+        """Metal2 along a track between two columns; with pin, it is also a pin shape of that net."""
         r = self.rules
         y = self.y(track)
         x0, x1 = sorted((first.x, last.x))
         end = r.via1_size / 2 + r.metal2_via_endcap
-        self.cell.box("Metal2", x0 - end, y - r.metal2_width / 2, x1 + end, y + r.metal2_width / 2)
+        box = (x0 - end, y - r.metal2_width / 2, x1 + end, y + r.metal2_width / 2)
+        if pin:
+            self.cell.pin(pin, *box, metal="Metal2")
+        else:
+            self.cell.box("Metal2", *box)
 
     def pin_bar(self, net, column, low, high):
         """A pin on a column, wide enough for a via landing at each track it spans."""

@@ -151,3 +151,113 @@ def _rects(region, dbu, indent):
 def _um(value, dbu):
     text = f"{value * dbu:.3f}".rstrip("0").rstrip(".")
     return text if text not in ("-0", "") else "0"
+
+
+# VIA LANDINGS
+def read_macros(text):
+    """Pin and obstruction rectangles of each macro, by layer, in um."""
+    macros = {}
+    macro = pin = None
+    layer = None
+    in_obs = False
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.replace(";", " ; ").split()
+        if not words:
+            continue
+        key = words[0]
+        if key == "MACRO":
+            macro = {"size": None, "pins": {}, "obs": {}, "uses": {}}
+            macros[words[1]] = macro
+        elif macro is None:
+            continue
+        elif key == "SIZE":
+            macro["size"] = (float(words[1]), float(words[3]))
+        elif key == "PIN":
+            pin = words[1]
+            macro["pins"][pin] = {}
+        elif key == "USE" and pin is not None:
+            macro["uses"][pin] = words[1]
+        elif key == "OBS":
+            in_obs, pin = True, None
+        elif key == "LAYER":
+            layer = words[1]
+        elif key == "RECT":
+            try:
+                box = tuple(float(value) for value in words[1:5])
+            except (ValueError, IndexError):
+                raise LefError(f"line {number}: garbled RECT '{raw.strip()}'") from None
+            if len(box) != 4 or box[0] >= box[2] or box[1] >= box[3]:
+                raise LefError(f"line {number}: garbled RECT '{raw.strip()}'")
+            target = macro["obs"] if in_obs else macro["pins"].get(pin)
+            if target is None or layer is None:
+                raise LefError(f"line {number}: RECT outside a PIN or OBS layer")
+            target.setdefault(layer, []).append(box)
+        elif key == "END" and len(words) > 1 and words[1] == pin:
+            pin, layer = None, None
+        elif key == "END" and in_obs and len(words) == 1:
+            in_obs, layer = False, None
+    for name, found in macros.items():
+        if found["size"] is None:
+            raise LefError(f"macro {name} has no SIZE")
+    return macros
+
+
+def landings(text, rules):
+    """Track points where a via lands on each signal pin, clear of the cell's own obstructions."""
+    def region(boxes):
+        result = db.Region()
+        for x0, y0, x1, y1 in boxes:
+            result.insert(db.Box(_nm(x0), _nm(y0), _nm(x1), _nm(y1)))
+        return result.merged()
+
+    via = rules.via1_size
+    lower = {
+        "Metal1": (rules.via1_metal1_enclosure, rules.via1_metal1_endcap),
+        "Metal2": (rules.metal2_via_enclosure, rules.metal2_via_endcap),
+    }
+    counts = {}
+    for name, macro in read_macros(text).items():
+        width, height = macro["size"]
+        obstruction = {layer: region(boxes) for layer, boxes in macro["obs"].items()}
+        counts[name] = {}
+        for pin, layers in macro["pins"].items():
+            if macro["uses"].get(pin, "SIGNAL") != "SIGNAL":
+                continue
+            points = set()
+            for layer, boxes in layers.items():
+                if layer not in lower:
+                    continue
+                metal = region(boxes)
+                side, end = lower[layer]
+                for column in range(int(width / rules.track_pitch_x) + 1):
+                    for row in range(int(rules.row_height / rules.track_pitch_y) + 1):
+                        x, y = column * rules.track_pitch_x, row * rules.track_pitch_y
+                        if _lands(metal, obstruction, layer, x, y, via, side, end, rules):
+                            points.add((round(x, 3), round(y, 3)))
+            counts[name][pin] = len(points)
+    return counts
+
+
+def _lands(metal, obstruction, layer, x, y, via, side, end, rules):
+    pads = [(via + 2 * side, via + 2 * end), (via + 2 * end, via + 2 * side)]
+    if not any((_centred(x, y, w, h) - metal).is_empty() for w, h in pads):
+        return False
+    if layer != "Metal1":
+        return True
+    cut = _centred(x, y, via, via)
+    if not cut.sized(_nm(rules.via1_space)).interacting(obstruction.get("Via1", db.Region())).is_empty():
+        return False
+    side, end = rules.metal2_via_enclosure, rules.metal2_via_endcap
+    for w, h in ((via + 2 * side, via + 2 * end), (via + 2 * end, via + 2 * side)):
+        keep_out = _centred(x, y, w, h).sized(_nm(rules.metal2_space))
+        if (keep_out & obstruction.get("Metal2", db.Region())).is_empty():
+            return True
+    return False
+
+
+def _centred(x, y, width, height):
+    return db.Region(db.Box(_nm(x - width / 2), _nm(y - height / 2), _nm(x + width / 2), _nm(y + height / 2)))
+
+
+def _nm(value):
+    return int(round(value * 1000))

@@ -55,3 +55,44 @@ def test_label_that_is_no_port_fails(tmp_path):
 def test_cell_without_boundary_fails(tmp_path):
     with pytest.raises(lef.LefError, match="prBoundary"):
         lef.abstract(probe(tmp_path, boundary=False), CASES / "probe.cdl")
+
+
+# VIA LANDINGS
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def landing_counts(name):
+    from sbd import rules
+    return lef.landings((CASES / name).read_text(), rules.load())["probe"]
+
+
+def test_bar_over_two_tracks_gives_two_landings():
+    assert landing_counts("landings.lef")["TWO"] == 2
+
+
+def test_bar_over_one_track_gives_one_landing():
+    assert landing_counts("landings.lef")["ONE"] == 1
+
+
+def test_own_via_takes_a_landing_away():
+    assert landing_counts("landings.lef")["SHADED"] == 1
+
+
+def test_supply_pins_are_not_counted():
+    assert "VDD" not in landing_counts("landings.lef")
+
+
+def test_garbled_rect_fails():
+    with pytest.raises(lef.LefError, match="garbled RECT"):
+        landing_counts("garbled_rect.lef")
+
+
+def test_every_signal_pin_of_the_library_has_two_landings():
+    from sbd import rules
+    files = sorted((ROOT / "lef").glob("*.lef"))
+    assert files, "no committed LEF"
+    for path in files:
+        for macro, pins in lef.landings(path.read_text(), rules.load()).items():
+            assert pins, f"{macro} has no signal pin"
+            for pin, count in pins.items():
+                assert count >= 2, f"{macro}/{pin} offers {count} via landings on the track grid"

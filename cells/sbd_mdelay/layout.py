@@ -108,7 +108,8 @@ def draw(stages, rules=None):
     row.poly_contact(first["input"], "M")
     row.pin_bar("A", first["input"], "M", "H")
     row.via(first["input"], "M")
-    row.metal2("M", first["input"], last["reset2"])
+    # The bus is part of pin A, so that a router can land on it as well as on the Metal1 bar.
+    row.metal2("M", first["input"], last["reset2"], pin="A")
     return cell
 
 

@@ -107,7 +107,7 @@ Two effects delay MDelay more than SBD_PC on a slow edge.
 A slow REQ edge therefore widens the matching margin, and the fastest edge is the worst case for T2. For the rule on the wrapper pins this gives:
 
 - The matching row is run with the fastest REQ transition that the wrapper accepts (18.6 ps on the characterisation grid), since the margin is smallest there.
-- A maximum REQ transition is still stated at the wrapper pins, 1.263 ns, because that is where the characterised tables end. The margin does not set it, since the margin grows by 124 to 143 ps up to that point.
+- The margin sets no maximum REQ transition, since it grows by 124 to 143 ps up to 1.263 ns. The maximum is set by MDelay instead. Its reset edge needs A within 96.6 ps (finding F1 of the review of the first two cells), and A now carries that ``max_transition`` in Liberty. Between 18.6 and 100 ps the margin grows by about 10 ps at tt (152.3 to 162.9 ps in the trend above).
 
 Not covered
 -----------
