@@ -15,6 +15,8 @@ MACRO sbd_mdelay4_1
     PORT
       LAYER Metal1 ;
         RECT 0.855 1.535 1.065 2.245 ;
+      LAYER Metal2 ;
+        RECT 0.815 1.58 10.665 1.78 ;
     END
   END A
   PIN Z
@@ -109,7 +111,6 @@ MACRO sbd_mdelay4_1
       RECT 10.075 2.18 10.235 3.18 ;
     LAYER Metal2 ;
       RECT 8.04 1.16 9.935 1.36 ;
-      RECT 0.815 1.58 10.665 1.78 ;
     LAYER Via1 ;
       RECT 8.09 1.165 8.28 1.355 ;
       RECT 9.695 1.165 9.885 1.355 ;

@@ -329,10 +329,10 @@ library (sg13g2_sbd_ss_1p08V_125C) {
     pin (A) {
       clock : true;
       direction : "input";
-      max_transition : 1.263;
-      capacitance : 0.0120454;
-      rise_capacitance : 0.0120952;
-      fall_capacitance : 0.0119957;
+      max_transition : 0.0966;
+      capacitance : 0.0120526;
+      rise_capacitance : 0.0120942;
+      fall_capacitance : 0.0120111;
     }
     pin (Z) {
       direction : "output";
@@ -343,72 +343,72 @@ library (sg13g2_sbd_ss_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.575827, 0.685325, 0.855722, 1.03123, 1.32298", \
-            "0.610673, 0.720169, 0.890565, 1.06607, 1.35782", \
-            "0.720108, 0.829609, 0.999988, 1.17552, 1.46725", \
-            "0.838349, 0.947715, 1.11823, 1.29372, 1.58544", \
-            "1.05452, 1.16415, 1.33456, 1.51012, 1.80188" \
+            "0.583549, 0.693053, 0.86345, 1.03896, 1.33071", \
+            "0.592248, 0.701745, 0.872142, 1.04765, 1.3394", \
+            "0.601321, 0.710827, 0.881221, 1.05673, 1.34847", \
+            "0.610673, 0.720169, 0.890565, 1.06607, 1.35782" \
           );
         }
         rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0480015, 0.165525, 0.395891, 0.640258, 1.04844", \
-            "0.048023, 0.165521, 0.395888, 0.640259, 1.04844", \
-            "0.0481751, 0.165467, 0.395824, 0.640273, 1.04845", \
-            "0.0481428, 0.165834, 0.395987, 0.640248, 1.04844", \
-            "0.0491554, 0.165566, 0.395869, 0.64027, 1.04845" \
+            "0.0481173, 0.165529, 0.395892, 0.640258, 1.04844", \
+            "0.0480059, 0.165525, 0.39589, 0.640258, 1.04844", \
+            "0.048124, 0.16551, 0.395888, 0.640259, 1.04844", \
+            "0.048023, 0.165521, 0.395888, 0.640259, 1.04844" \
           );
         }
         cell_fall (delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0669626, 0.117004, 0.198709, 0.281532, 0.419655", \
-            "0.101677, 0.151957, 0.233744, 0.316595, 0.45474", \
-            "0.172343, 0.228282, 0.311211, 0.393989, 0.531996", \
-            "0.223602, 0.288162, 0.372021, 0.455861, 0.593806", \
-            "0.277201, 0.35832, 0.444595, 0.530176, 0.667596" \
+            "0.0755945, 0.125701, 0.207409, 0.290233, 0.42836", \
+            "0.0843215, 0.134485, 0.216215, 0.299046, 0.437179", \
+            "0.0930661, 0.143287, 0.225041, 0.307884, 0.446015", \
+            "0.101677, 0.151957, 0.233744, 0.316595, 0.45474" \
           );
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0191042, 0.0767744, 0.182869, 0.294116, 0.480908", \
-            "0.0195051, 0.0768148, 0.182811, 0.294055, 0.480916", \
-            "0.0301957, 0.0811032, 0.184687, 0.295218, 0.481049", \
-            "0.0431328, 0.0884521, 0.189137, 0.298675, 0.483051", \
-            "0.0636423, 0.105635, 0.198157, 0.303882, 0.487563" \
+            "0.0191342, 0.0767942, 0.182843, 0.29408, 0.480916", \
+            "0.0191781, 0.076801, 0.182825, 0.294062, 0.480918", \
+            "0.0193033, 0.0767755, 0.182837, 0.294105, 0.480876", \
+            "0.0195051, 0.0768148, 0.182811, 0.294055, 0.480916" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0155895, 0.0159141, 0.0161203, 0.0161885, 0.0162335", \
-            "0.015305, 0.0156298, 0.015836, 0.0159031, 0.0159479", \
-            "0.015141, 0.015465, 0.0156713, 0.015739, 0.0157825", \
-            "0.0151704, 0.0154918, 0.0156993, 0.0157669, 0.0158111", \
-            "0.0153868, 0.015689, 0.0159012, 0.015975, 0.0160229" \
+            "0.015473, 0.0157973, 0.0160034, 0.0160707, 0.0161155", \
+            "0.0153922, 0.0157169, 0.0159231, 0.0159907, 0.0160355", \
+            "0.0153493, 0.0156735, 0.0158796, 0.0159474, 0.0159911", \
+            "0.015305, 0.0156298, 0.015836, 0.0159031, 0.0159479" \
           );
         }
         fall_power (energy_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.030997, 0.0312865, 0.0313083, 0.0313123, 0.031314", \
-            "0.0298377, 0.0301671, 0.0302301, 0.030244, 0.0302512", \
-            "0.0289007, 0.0291699, 0.0292905, 0.0293292, 0.0293541", \
-            "0.0292185, 0.029398, 0.0295319, 0.0295844, 0.0296224", \
-            "0.0308039, 0.0308427, 0.0309598, 0.0310197, 0.0310688" \
+            "0.0305865, 0.0308908, 0.0309189, 0.0309235, 0.0309256", \
+            "0.0302605, 0.0305783, 0.0306182, 0.0306255, 0.030629", \
+            "0.0300624, 0.0303873, 0.0304394, 0.03045, 0.0304553", \
+            "0.0298377, 0.0301671, 0.0302301, 0.030244, 0.0302512" \
           );
         }
       }

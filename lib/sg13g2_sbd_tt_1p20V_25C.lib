@@ -329,10 +329,10 @@ library (sg13g2_sbd_tt_1p20V_25C) {
     pin (A) {
       clock : true;
       direction : "input";
-      max_transition : 1.263;
-      capacitance : 0.0124;
-      rise_capacitance : 0.012464;
-      fall_capacitance : 0.0123361;
+      max_transition : 0.0966;
+      capacitance : 0.0124161;
+      rise_capacitance : 0.0124627;
+      fall_capacitance : 0.0123695;
     }
     pin (Z) {
       direction : "output";
@@ -343,72 +343,72 @@ library (sg13g2_sbd_tt_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.348523, 0.416399, 0.521751, 0.630217, 0.810384", \
-            "0.383885, 0.451756, 0.557218, 0.665558, 0.845739", \
-            "0.47428, 0.542135, 0.647592, 0.755957, 0.936134", \
-            "0.573566, 0.6414, 0.746873, 0.855222, 1.03541", \
-            "0.761127, 0.832677, 0.938746, 1.0476, 1.22783" \
+            "0.356728, 0.424598, 0.530061, 0.638401, 0.818584", \
+            "0.365602, 0.433472, 0.538934, 0.647272, 0.827457", \
+            "0.374723, 0.442589, 0.548052, 0.656395, 0.836579", \
+            "0.383885, 0.451756, 0.557218, 0.665558, 0.845739" \
           );
         }
         rise_transition (delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0292076, 0.1033, 0.246779, 0.399615, 0.654739", \
-            "0.0292769, 0.102968, 0.247008, 0.399595, 0.6548", \
-            "0.0292545, 0.103081, 0.246994, 0.399624, 0.654803", \
-            "0.0292693, 0.10298, 0.247008, 0.399598, 0.6548", \
-            "0.0357386, 0.106299, 0.248727, 0.400799, 0.65544" \
+            "0.0292782, 0.102974, 0.247008, 0.399596, 0.6548", \
+            "0.0292026, 0.102983, 0.247008, 0.399599, 0.6548", \
+            "0.0291636, 0.103007, 0.247006, 0.399606, 0.654802", \
+            "0.0292769, 0.102968, 0.247008, 0.399595, 0.6548" \
           );
         }
         cell_fall (delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0440887, 0.0743952, 0.122724, 0.171524, 0.252857", \
-            "0.0745133, 0.105692, 0.154154, 0.202983, 0.284329", \
-            "0.118514, 0.156376, 0.206014, 0.255404, 0.336611", \
-            "0.144285, 0.190383, 0.24107, 0.291458, 0.372551", \
-            "0.162386, 0.221764, 0.277705, 0.329029, 0.409451" \
+            "0.0523372, 0.0826997, 0.131049, 0.179854, 0.261191", \
+            "0.0604989, 0.0909264, 0.139305, 0.188128, 0.269473", \
+            "0.0680414, 0.0986694, 0.147089, 0.195913, 0.277257", \
+            "0.0745133, 0.105692, 0.154154, 0.202983, 0.284329" \
           );
         }
         fall_transition (delay_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0117454, 0.0458994, 0.108581, 0.174543, 0.285137", \
-            "0.0138395, 0.0462053, 0.108642, 0.174599, 0.285147", \
-            "0.0239798, 0.051963, 0.11194, 0.17681, 0.286209", \
-            "0.0341725, 0.0603461, 0.116362, 0.179674, 0.288746", \
-            "0.0496601, 0.0771912, 0.126857, 0.185333, 0.291309" \
+            "0.0118239, 0.0458769, 0.108563, 0.174535, 0.28514", \
+            "0.0119816, 0.0459169, 0.108593, 0.174505, 0.28515", \
+            "0.0127971, 0.0459994, 0.108596, 0.174542, 0.285166", \
+            "0.0138395, 0.0462053, 0.108642, 0.174599, 0.285147" \
           );
         }
       }
       internal_power () {
         related_pin : "A";
         rise_power (energy_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0188513, 0.0191862, 0.0195121, 0.0196103, 0.0196763", \
-            "0.0184682, 0.0188062, 0.0191277, 0.0192262, 0.019291", \
-            "0.0184423, 0.0187792, 0.0191021, 0.0192009, 0.0192657", \
-            "0.0187544, 0.0190809, 0.0194063, 0.0195078, 0.0195738", \
-            "0.0196826, 0.0198762, 0.0201926, 0.0203186, 0.0204086" \
+            "0.018624, 0.0189623, 0.0192841, 0.0193823, 0.0194483", \
+            "0.018572, 0.0189097, 0.0192314, 0.0193295, 0.0193955", \
+            "0.0185092, 0.0188473, 0.0191694, 0.0192682, 0.019333", \
+            "0.0184682, 0.0188062, 0.0191277, 0.0192262, 0.019291" \
           );
         }
         fall_power (energy_5x5) {
-          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
             "0.0381839, 0.0385868, 0.0386253, 0.0386323, 0.0386358", \
-            "0.036542, 0.0369607, 0.0370791, 0.0371095, 0.0371272", \
-            "0.0366133, 0.0368397, 0.0370065, 0.0370687, 0.0371119", \
-            "0.0386905, 0.038718, 0.0388669, 0.0389386, 0.0389952", \
-            "0.0433367, 0.043055, 0.0431414, 0.0432076, 0.0432706" \
+            "0.0375656, 0.0379899, 0.0380508, 0.0380629, 0.0380693", \
+            "0.0370908, 0.0375242, 0.0376092, 0.0376281, 0.0376384", \
+            "0.036777, 0.0372073, 0.0373111, 0.0373362, 0.0373504", \
+            "0.036542, 0.0369607, 0.0370791, 0.0371095, 0.0371272" \
           );
         }
       }

@@ -14,7 +14,7 @@ KIT_LIBS = {
     "tt": "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib",
     "ss": "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib",
 }
-SLEW_NS = 0.1
+SLEW_NS = 0.0966  # ns, the second value of the kit's slew index, and the top of the MDelay's own index
 LOAD_PF = 0.01
 
 
@@ -173,8 +173,8 @@ def tables(cell_name, libraries, kit_names, kit_libraries):
 
     # TIMING
     worst = {corner: worst_arcs(libraries[corner], cells[corner]) for corner in corners}
-    lines += [f"Timing at {SLEW_NS * 1000:.0f} ps input transition and {LOAD_PF * 1000:.0f} fF load, "
-              "the slowest side state of each arc", "",
+    lines += [f"Timing at {SLEW_NS * 1000:.1f} ps input transition (the second value of the kit's slew index) "
+              f"and {LOAD_PF * 1000:.0f} fF load, the slowest side state of each arc", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Arc", *[f"     - Delay {c} (ps)" for c in corners],
               *[f"     - Transition {c} (ps)" for c in corners]]

@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 from sbd.characterise.logic import Expression, ExpressionError
 
 # TABLE POINT OF THE SPECIFY DELAYS
-SLEW = 0.1  # ns, the grid point nearest to it is taken
+SLEW = 0.1  # ns, the nearest point of each table's own index is taken
 LOAD = 0.02  # pF
 
 BEGIN = re.compile(r"^(\s*)// LIBERTY DELAYS\b.*$")
@@ -54,6 +54,18 @@ class Library:
             raise ModelError(f"{path}: needs one operating_conditions group")
         self.condition = conditions[0].args[0]
         self.cells = {cell.args[0]: cell for cell in self.group.get_groups("cell")}
+        self.templates = {template.args[0]: template for template in self.group.get_groups("lu_table_template")}
+
+    def index(self, table, key, where):
+        """The table's own index, or its template's where the table gives none."""
+        for group in (table, self.templates.get(table.args[0])):
+            if group is None or group[key] is None:
+                continue
+            try:
+                return [float(value) for value in group.get_array(key)[0]]
+            except (TypeError, ValueError):
+                raise ModelError(f"{where}: {key} is not a list of numbers") from None
+        raise ModelError(f"{where}: no {key} in the table or in its template {table.args[0]}")
 
     def delays(self, name):
         """Specify paths of a cell, {(condition, source, target): (values, text)}, and the table point."""
@@ -75,11 +87,19 @@ class Library:
                     if len(tables) > 1:
                         raise ModelError(f"{self.path}: cell {name}, arc {source}->{target} has two cell_{edge}")
                     table = tables[0]
-                    index_1 = [float(value) for value in table.get_array("index_1")[0]]
-                    index_2 = [float(value) for value in table.get_array("index_2")[0]]
+                    where = f"{self.path}: cell {name}, arc {source}->{target} cell_{edge}"
+                    index_1 = self.index(table, "index_1", where)
+                    index_2 = self.index(table, "index_2", where)
+                    try:
+                        grid = table.get_array("values")
+                    except (TypeError, ValueError):
+                        raise ModelError(f"{where}: values are missing or not numbers") from None
+                    if grid.shape != (len(index_1), len(index_2)):
+                        raise ModelError(f"{where}: values are {grid.shape[0]} by {grid.shape[-1]}, "
+                                         f"the indices {len(index_1)} by {len(index_2)}")
                     row, column = nearest(index_1, SLEW), nearest(index_2, LOAD)
                     points.add((index_1[row], index_2[column]))
-                    values.append(float(table.get_array("values")[row][column]))
+                    values.append(float(grid[row][column]))
                 if not values:
                     raise ModelError(f"{self.path}: cell {name}, arc {source}->{target} has no cell_rise or cell_fall")
                 key = (condition, source, target)

@@ -5,10 +5,12 @@ import pytest
 
 from sbd.characterise import cell
 from sbd.characterise.cell import CellError
+from sbd.characterise.deck import SLEWS
 from sbd.characterise.logic import Expression, ExpressionError
 
 ROOT = Path(__file__).parent.parent
 PC = ROOT / "cells" / "sbd_pc_1" / "liberty.toml"
+CASES = ROOT / "tests" / "cases" / "characterise"
 
 
 def description(path=PC):
@@ -75,6 +77,39 @@ def test_when_limits_the_side_states():
     changed["arc"][1]["edges"] = ["fall"]
     pc = build(changed)
     assert labels(pc, pc.side_states(arc(pc, "ACK", "PC"), "fall"), "ACK") == ["REQ=0 RN=1 IQ=1"]
+
+
+# SLEW INDEX
+def test_own_slews_are_read():
+    inverter = cell.load(CASES / "case_inv_1_slews.toml", "case_inv_1")
+    assert inverter.slews == (0.0186, 0.0576, 0.0966)
+    mdelay = cell.load(ROOT / "cells" / "sbd_mdelay4_1" / "liberty.toml")
+    assert mdelay.slews == (0.0186, 0.0381, 0.0576, 0.0771, 0.0966)
+
+
+def test_cell_without_slews_keeps_the_common_index():
+    assert cell.load(PC).slews == SLEWS
+    assert cell.load(CASES / "case_inv_1.toml", "case_inv_1").slews == SLEWS
+
+
+@pytest.mark.parametrize("slews, message", [
+    ([0.0186, 0.0966, 0.0966], r"do not rise strictly \(0.0966 then 0.0966\)"),
+    ([0.0966, 0.0186], r"do not rise strictly \(0.0966 then 0.0186\)"),
+    ([0.0966], "must be a list of at least two values"),
+    ([], "must be a list of at least two values"),
+    (0.0966, "must be a list of at least two values"),
+    ([0.0186, "0.0966"], "hold '0.0966', not a positive number"),
+    ([0.0186, True], "hold True, not a positive number"),
+    ([0.0, 0.0966], "hold 0.0, not a positive number"),
+    ([-0.0186, 0.0966], "hold -0.0186, not a positive number"),
+    ([0.0186, float("inf")], "hold inf, not a positive number"),
+    ([0.0186, float("nan")], "hold nan, not a positive number"),
+])
+def test_bad_slews_fail_with_the_cell_named(slews, message):
+    changed = description()
+    changed["slews"] = slews
+    with pytest.raises(CellError, match=f"case: slews of sbd_pc_1 {message}"):
+        build(changed)
 
 
 # DESCRIPTION ERRORS

@@ -6,15 +6,15 @@ from liberty.parser import parse_liberty
 
 from sbd.characterise import cell
 from sbd.characterise.deck import LOADS, SLEWS, Corner
-from sbd.characterise.liberty import CellTables, condition_name, write
+from sbd.characterise.liberty import CellTables, Writer, condition_name, write
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
 CORNER = Corner("ss", "ss", 1.08, 125, "build/lib/sg13g2_sbd_ss_1p08V_125C.lib")
 
 
-def grid(base):
-    return [[base + slew + 2 * load for load in LOADS] for slew in SLEWS]
+def grid(base, slews):
+    return [[base + slew + 2 * load for load in LOADS] for slew in slews]
 
 
 def made_up(description, area):
@@ -23,9 +23,10 @@ def made_up(description, area):
                       for index, state in enumerate(description.rest_states())]
     for pin in description.inputs:
         tables.capacitance[pin] = {"rise": 0.002, "fall": 0.0022}
-        tables.passive[pin] = {edge: [0.001] * len(SLEWS) for edge in description.passive_edges(pin)}
+        tables.passive[pin] = {edge: [0.001] * len(description.slews) for edge in description.passive_edges(pin)}
     for arc in description.arcs:
-        tables.arcs.append((arc, {edge: {"delay": grid(0.1), "transition": grid(0.02), "energy": grid(0.003)}
+        tables.arcs.append((arc, {edge: {key: grid(base, description.slews) for key, base in
+                                         (("delay", 0.1), ("transition", 0.02), ("energy", 0.003))}
                                   for edge in arc.edges}))
     return tables
 
@@ -33,7 +34,8 @@ def made_up(description, area):
 @pytest.fixture
 def library(tmp_path):
     cells = [made_up(cell.load(ROOT / "cells" / "sbd_pc_1" / "liberty.toml"), 30.8448),
-             made_up(cell.load(CASES / "case_inv_1.toml", "case_inv_1"), 5.4432)]
+             made_up(cell.load(CASES / "case_inv_1.toml", "case_inv_1"), 5.4432),
+             made_up(cell.load(CASES / "case_inv_1_slews.toml", "case_inv_2"), 5.4432)]
     return write(tmp_path / "case.lib", CORNER, cells)
 
 
@@ -47,7 +49,7 @@ def test_second_reader_finds_the_written_values(library):
     parsed = parse_liberty(library.read_text())
     assert parsed.args == ["sg13g2_sbd_ss_1p08V_125C"]
     cells = {group.args[0]: group for group in parsed.get_groups("cell")}
-    assert set(cells) == {"sbd_pc_1", "case_inv_1"}
+    assert set(cells) == {"sbd_pc_1", "case_inv_1", "case_inv_2"}
     pc = cells["sbd_pc_1"]
     assert float(pc["area"]) == pytest.approx(30.8448)
     assert len(pc.get_groups("leakage_power")) == 9
@@ -65,15 +67,49 @@ def test_second_reader_finds_the_written_values(library):
     assert inverter_pins["Y"]["function"].value == "!A"
 
 
+def indices(group):
+    return [list(group.get_array(key)[0]) for key in ("index_1", "index_2") if group[key] is not None]
+
+
+def test_tables_of_a_cell_carry_its_own_slew_index(library):
+    parsed = parse_liberty(library.read_text())
+    templates = parsed.get_groups("lu_table_template") + parsed.get_groups("power_lut_template")
+    assert [indices(template)[0] for template in templates] == [pytest.approx(SLEWS)] * 3
+    cells = {group.args[0]: group for group in parsed.get_groups("cell")}
+    for name, slews in (("case_inv_1", SLEWS), ("case_inv_2", (0.0186, 0.0576, 0.0966))):
+        output = {pin.args[0]: pin for pin in cells[name].get_groups("pin")}["Y"]
+        input_pin = {pin.args[0]: pin for pin in cells[name].get_groups("pin")}["A"]
+        assert float(input_pin["max_transition"]) == slews[-1]
+        tables = [table for group in output.get_groups("timing") + output.get_groups("internal_power")
+                  for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power",
+                               "fall_power")
+                  for table in group.get_groups(kind)]
+        assert len(tables) == 6
+        for table in tables:
+            assert indices(table) == [pytest.approx(slews), pytest.approx(LOADS)]
+            assert table.get_array("values").shape == (len(slews), len(LOADS))
+    pc = {pin.args[0]: pin for pin in cells["sbd_pc_1"].get_groups("pin")}
+    passive = pc["REQ"].get_groups("internal_power")[0].get_groups("fall_power")[0]
+    assert indices(passive) == [pytest.approx(SLEWS)]
+
+
+@pytest.mark.parametrize("rows", [[[1.0, 2.0]] * 2, [[1.0, 2.0, 3.0]] * 4, [[1.0, 2.0, 3.0]] * 2 + [[1.0, 2.0]]])
+def test_table_that_does_not_fit_its_indices_fails(rows):
+    with pytest.raises(ValueError, match="does not fit 3 rows of 3"):
+        Writer().table("cell_rise", "delay_5x5", rows, (0.0186, 0.0576, 0.0966), (0.001, 0.0234, 0.0648))
+
+
 def test_opensta_reads_it_with_no_warning(library, tmp_path):
     script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {library}\nreport_lib_cell sg13g2_sbd_ss_1p08V_125C/sbd_pc_1\n")
+    script.write_text(f"read_liberty {library}\nreport_lib_cell sg13g2_sbd_ss_1p08V_125C/sbd_pc_1\n"
+                      f"report_lib_cell sg13g2_sbd_ss_1p08V_125C/case_inv_2\n")
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                             capture_output=True, text=True)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "warning" not in output.lower() and "error" not in output.lower(), output
     assert "ACK -> PC" in output
+    assert "A -> Y" in output
 
 
 def test_opensta_warning_would_be_seen(library, tmp_path):

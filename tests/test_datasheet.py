@@ -39,7 +39,7 @@ def test_slowest_side_state_wins_in_either_order(case):
     worst = datasheet.worst_arcs(library, cell)
     arc = worst[("A", "Y", "rise")]
     assert arc["when"] == "!B"
-    assert arc["delay"] == pytest.approx(0.050)
+    assert arc["delay"] == pytest.approx(0.030 + 0.040 * (0.0966 - 0.05) / 0.1)
     assert arc["slew"] == pytest.approx(0.02)
 
 
@@ -74,10 +74,21 @@ def test_sheet_gets_tables_between_its_markers(tmp_path):
     out = tmp_path / "out.rst"
     datasheet.fill(sheet, {"tt": library}, {"tt": library}, out)
     text = out.read_text()
-    assert "   * - A to Y rise\n     - 50.0\n     - 20.0" in text
+    assert "Timing at 96.6 ps input transition (the second value of the kit's slew index) and 10 fF load" in text
+    assert "   * - A to Y rise\n     - 48.6\n     - 20.0" in text
     assert text.endswith(f"{datasheet.END}\n\nAfter.\n")
 
 
 def test_library_in_other_units_fails():
     with pytest.raises(datasheet.DatasheetError, match="leakage_power_unit"):
         datasheet.read_library(CASES / "nanowatt.lib")
+
+
+def test_table_with_its_own_index_is_read_at_its_top():
+    library, cell = probe("own_index.lib")
+    arc = datasheet.worst_arcs(library, cell)[("A", "Y", "rise")]
+    assert arc["delay"] == pytest.approx(0.060)
+    assert arc["slew"] == pytest.approx(0.030)
+    table = cell.get_groups("pin")[1].get_groups("timing")[0].get_groups("cell_rise")[0]
+    with pytest.raises(datasheet.DatasheetError, match="outside the table index 0.0186 to 0.0966"):
+        datasheet.lookup(table, 0.0967, datasheet.LOAD_PF, datasheet.templates(library)["delay_2x2"])

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "sbd_mdelay4_1.spice"
 LIBRARY = ROOT / "build" / "lib" / "sg13g2_sbd_tt_1p20V_25C.lib"
 
-# A second simulation of the datasheet point, away from every grid point of the tables.
+# A second simulation of the datasheet point, which lies between the load points of the tables.
 DECK = """datasheet point of sbd_mdelay4_1
 .include {netlist}
 .lib cornerMOSlv.lib mos_tt

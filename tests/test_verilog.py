@@ -100,6 +100,58 @@ def test_missing_liberty_and_missing_model_fail(tmp_path):
                          "case_pc_1"]) == 1
 
 
+# TABLE INDICES
+COMMON_INDEX = 'index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");'
+OWN_INDEX = 'index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");'
+
+
+def test_point_comes_from_the_own_index_of_the_tables(tmp_path):
+    model, library = copy_case(tmp_path, library=(CASES / "own_index.lib").read_text())
+    written = verilog.rewrite(model, verilog.Library(library), "case_pc_1")
+    assert "    // LIBERTY DELAYS tt_1p20V_25C, SLEW 0.0966 NS, LOAD 0.0234 PF\n" in written
+    assert "    if (!ACK && RN) (REQ => PC) = 1.141;\n" in written
+    assert "    if (RN) (ACK => PC) = (2.141, 2.241);\n" in written
+
+
+def test_point_states_the_index_value_taken(tmp_path):
+    text = (CASES / "own_index.lib").read_text().replace(OWN_INDEX, 'index_1 ("0.01, 0.02, 0.03, 0.04, 0.05");')
+    model, library = copy_case(tmp_path, library=text)
+    written = verilog.rewrite(model, verilog.Library(library), "case_pc_1")
+    assert "    // LIBERTY DELAYS tt_1p20V_25C, SLEW 0.05 NS, LOAD 0.0234 PF\n" in written
+    assert "    if (RN) (ACK => PC) = (2.141, 2.241);\n" in written
+
+
+def test_table_without_an_index_takes_its_template(tmp_path):
+    text = (CASES / "case.lib").read_text()
+    text = text.replace(f"          {COMMON_INDEX}\n", "").replace("0.0186, 0.0966, 0.3294", "0.0186, 0.0967, 0.3294")
+    model, library = copy_case(tmp_path, library=text)
+    written = verilog.rewrite(model, verilog.Library(library), "case_pc_1").splitlines()
+    assert written[written.index(EXPECTED[1]) - 1] == EXPECTED[0].replace("0.0966", "0.0967")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace(COMMON_INDEX, ""), "cell_rise: no index_1 in the table or in its template delay_5x5"),
+    (lambda text: text.replace("0.0186, 0.0966, 0.3294", "0.0186, x, 0.3294", 4),
+     "cell_rise: index_1 is not a list of numbers"),
+    (lambda text: text.replace('"1.14, 1.141, 1.142, 1.143, 1.144" \\', '"1.14, 1.141, 1.142, 1.143, 1.144", '
+                                                                        '"1.15, 1.151, 1.152, 1.153, 1.154" \\', 1),
+     "REQ->PC cell_rise: values are 6 by 5, the indices 5 by 5"),
+    (lambda text: text.replace('"1.1, 1.101, 1.102', '"1.1, x, 1.102', 1),
+     "REQ->PC cell_rise: values are missing or not numbers"),
+])
+def test_missing_or_garbled_table_fails(tmp_path, change, message):
+    model, library = copy_case(tmp_path, library=change((CASES / "case.lib").read_text()))
+    with pytest.raises(verilog.ModelError, match=message):
+        verilog.rewrite(model, verilog.Library(library), "case_pc_1")
+
+
+def test_tables_with_different_points_fail(tmp_path):
+    text = (CASES / "own_index.lib").read_text().replace(OWN_INDEX, 'index_1 ("0.01, 0.02, 0.03, 0.04, 0.05");', 1)
+    model, library = copy_case(tmp_path, library=text)
+    with pytest.raises(verilog.ModelError, match="do not share the point nearest"):
+        verilog.rewrite(model, verilog.Library(library), "case_pc_1")
+
+
 @pytest.mark.parametrize("index, target, position", [
     ([0.0186, 0.0966, 0.3294], 0.1, 1),
     ([0.3294, 0.0966, 0.0186], 0.1, 1),

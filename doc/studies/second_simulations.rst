@@ -14,15 +14,15 @@ Both comparisons are pytest tests and run in every ``make check``, after ``make 
      - Liberty or datasheet
      - Direct run
      - Bound
-   * - ``sbd_mdelay4_1`` A to Z rise, 100 ps input, 10 fF
+   * - ``sbd_mdelay4_1`` A to Z rise, 96.6 ps input, 10 fF
      - ``tests/test_datasheet_point.py``
-     - 412.5 ps
-     - 416.5 ps
+     - 411.2 ps
+     - 414.9 ps
      - within 5%
-   * - ``sbd_mdelay4_1`` A to Z fall, 100 ps input, 10 fF
+   * - ``sbd_mdelay4_1`` A to Z fall, 96.6 ps input, 10 fF
      - ``tests/test_datasheet_point.py``
-     - 87.7 ps
-     - 90.1 ps
+     - 87.0 ps
+     - 88.9 ps
      - within 5%
    * - ``sbd_pc_1`` REQ falling energy, 96.6 ps input, greatest over the states
      - ``tests/test_passive_energy.py``
@@ -30,6 +30,6 @@ Both comparisons are pytest tests and run in every ``make check``, after ``make 
      - 1.37 fJ
      - within 10%
 
-The datasheet point lies between the grid points of both indices (96.6 and 329.4 ps, 1 and 23.4 fF), so the first two rows test the interpolation as well as the tables. The direct run also requires the rise to be more than twice the fall, which a swapped edge would break.
+The datasheet point lies on a slew grid point and between two load points (1 and 23.4 fF), so the first two rows test the load interpolation as well as the tables. The direct run also requires the rise to be more than twice the fall, which a swapped edge would break.
 
-For the energy, the direct run sets each state in which REQ can fall without moving PC (RN and ACK each at 0 and 1, with PC held high in the state RN = 1, ACK = 0), integrates the supply current over 1 ns from the start of the edge and subtracts the charge of the quiet nanosecond before it. The characteriser takes its window and its leakage differently, which explains most of the 8% between the two. The values above are those of the runs made on commit 992f2f9 of this issue.
+For the energy, the direct run sets each state in which REQ can fall without moving PC (RN and ACK each at 0 and 1, with PC held high in the state RN = 1, ACK = 0), integrates the supply current over 1 ns from the start of the edge and subtracts the charge of the quiet nanosecond before it. The characteriser takes its window and its leakage differently, which explains most of the 8% between the two. The values above are those of the runs made on the views of this issue as committed, with the cell index of MDelay ending at 96.6 ps.

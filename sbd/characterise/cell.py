@@ -1,9 +1,11 @@
 import itertools
+import math
 import tomllib
 from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
+from .deck import SLEWS
 from .logic import Expression, ExpressionError
 
 SENSES = ("positive_unate", "negative_unate")
@@ -94,7 +96,7 @@ class Cell:
     def __init__(self, name, description, where):
         self.name = name
         self.where = where
-        known = {"pin", "statetable", "arc", "max_transition", "max_capacitance"}
+        known = {"pin", "statetable", "arc", "max_transition", "max_capacitance", "slews"}
         unknown = set(description) - known
         if unknown:
             raise CellError(f"{where}: unknown keys {sorted(unknown)}")
@@ -104,6 +106,7 @@ class Cell:
                 raise CellError(f"{where}: '{key}' must be a positive number")
         self.max_transition = float(description["max_transition"])
         self.max_capacitance = float(description["max_capacitance"])
+        self.slews = self._slews(description.get("slews", SLEWS))
 
         pins = description.get("pin")
         if not isinstance(pins, dict) or not pins:
@@ -144,6 +147,18 @@ class Cell:
         self._check_arcs()
 
     # DESCRIPTION
+    def _slews(self, values):
+        if not isinstance(values, (list, tuple)) or len(values) < 2:
+            raise CellError(f"{self.where}: slews of {self.name} must be a list of at least two values")
+        for value in values:
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
+                    or value <= 0:
+                raise CellError(f"{self.where}: slews of {self.name} hold {value!r}, not a positive number of ns")
+        for lower, upper in zip(values, values[1:]):
+            if upper <= lower:
+                raise CellError(f"{self.where}: slews of {self.name} do not rise strictly ({lower} then {upper})")
+        return tuple(float(value) for value in values)
+
     def _pin(self, pin, entry):
         if not isinstance(entry, dict):
             raise CellError(f"{self.where}: pin {pin} is not a table")

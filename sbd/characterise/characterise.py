@@ -5,7 +5,7 @@ from pathlib import Path
 from . import cell as cells
 from .config import cell_width, ROW_HEIGHT
 from .cell import CellError
-from .deck import LOADS, SLEWS, ArcDeck, LeakageDeck, MeasurementError, PinDeck, subckt_ports
+from .deck import LOADS, ArcDeck, LeakageDeck, MeasurementError, PinDeck, subckt_ports
 from .liberty import CellTables, write
 from .run import run_all
 
@@ -15,10 +15,10 @@ def state_code(cell, state, leave_out=None):
 
 
 def check_limits(cell):
-    """The cell's max_transition and max_capacitance must be the tops of the table indices."""
-    if cell.max_transition != SLEWS[-1]:
-        raise CellError(f"{cell.where}: max_transition {cell.max_transition} ns is not the top of the slew "
-                        f"index, {SLEWS[-1]} ns")
+    """The cell's max_transition and max_capacitance must be the tops of its table indices."""
+    if cell.max_transition != cell.slews[-1]:
+        raise CellError(f"{cell.where}: max_transition {cell.max_transition} ns of {cell.name} is not the top of "
+                        f"its slew index, {cell.slews[-1]} ns")
     if cell.max_capacitance != LOADS[-1]:
         raise CellError(f"{cell.where}: max_capacitance {cell.max_capacitance} pF is not the top of the load "
                         f"index, {LOADS[-1]} pF")
@@ -35,7 +35,7 @@ def plan(cell, corner, netlist):
             for side in cell.side_states(arc, edge):
                 code = state_code(cell, side.before, arc.source)
                 state = side.before.label(cell, arc.source)
-                for index, slew in enumerate(SLEWS):
+                for index, slew in enumerate(cell.slews):
                     folder = f"{base}/{arc.source}_{arc.target}_{edge}{'_' + code if code else ''}_slew{index}"
                     label = (f"cell {cell.name}, arc {arc.name} {edge}"
                              f"{' (' + state + ')' if state else ''}, slew {slew} ns, corner {corner.name}")
@@ -93,7 +93,7 @@ def assemble(cell, area, outcomes, corner):
         deck = outcome.deck
         if isinstance(deck, ArcDeck):
             key = (deck.arc, deck.edge, deck.side)
-            arc_rows[key][SLEWS.index(deck.slew)] = outcome.results
+            arc_rows[key][cell.slews.index(deck.slew)] = outcome.results
         elif isinstance(deck, PinDeck):
             pins[deck.pin].append(outcome.results)
         else:
@@ -108,14 +108,14 @@ def assemble(cell, area, outcomes, corner):
             candidates = []
             for side in cell.side_states(arc, edge):
                 rows = arc_rows[(arc, edge, side)]
-                if sorted(rows) != list(range(len(SLEWS))):
+                if sorted(rows) != list(range(len(cell.slews))):
                     raise MeasurementError(f"cell {cell.name}, arc {arc.name} {edge}, corner {corner.name}: "
                                            f"only slews {sorted(rows)} measured")
                 candidates.append((side.before.label(cell, arc.source), {
-                    "delay": [rows[index]["delay"] for index in range(len(SLEWS))],
-                    "transition": [rows[index]["transition"] for index in range(len(SLEWS))],
+                    "delay": [rows[index]["delay"] for index in range(len(cell.slews))],
+                    "transition": [rows[index]["transition"] for index in range(len(cell.slews))],
                     "energy": [internal(rows[index]["supply"], rows[index]["window"], leakage[side.after])
-                               for index in range(len(SLEWS))],
+                               for index in range(len(cell.slews))],
                 }))
             edges[edge] = slowest(candidates)
         tables.arcs.append((arc, edges))

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass, field
 
 # TABLE INDICES, FROM THE KIT'S OWN INDEX VALUES
-SLEWS = (0.0186, 0.0966, 0.3294, 0.6408, 1.263)  # ns, 20% to 80%
+SLEWS = (0.0186, 0.0966, 0.3294, 0.6408, 1.263)  # ns, 20% to 80%, unless a cell gives its own slews
 LOADS = (0.001, 0.0234, 0.0648, 0.108, 0.18)  # pF
 
 # THRESHOLDS, AS IN THE KIT
@@ -284,7 +284,7 @@ class PinDeck(Deck):
         self.lowered = cell.after(self.raised, pin, 0)
         sequence = cell.setup(state)
         load = LOADS[0]
-        longest = ramp(max(SLEWS))
+        longest = ramp(max(cell.slews))
         self.rise_time = START + setup_length(sequence, load)
         self.fall_time = self.rise_time + longest + settle(load)
         self.stop = self.fall_time + longest + settle(load)
@@ -293,7 +293,7 @@ class PinDeck(Deck):
             "f": (self.fall_time, self.stop, self.raised, self.lowered),
         }
 
-        for index, slew in enumerate(SLEWS):
+        for index, slew in enumerate(cell.slews):
             instance = Instance(dict(zip(cell.inputs, sequence[0])), loads=dict.fromkeys(cell.outputs, load))
             place_setup(cell, instance, sequence, START, load)
             instance.events.append((self.rise_time, pin, 1, ramp(slew)))

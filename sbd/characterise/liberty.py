@@ -55,11 +55,17 @@ class Writer:
     def attribute(self, name, value):
         self.line(f"{name} : {value};")
 
-    def table(self, kind, template, rows, index_2=True):
+    def table(self, kind, template, rows, index_1, index_2=None):
+        count, width = (len(index_1), len(index_2)) if index_2 is not None else (1, len(index_1))
+        if [len(values) for values in rows] != [width] * count:
+            raise ValueError(f"{kind} table of {[len(values) for values in rows]} values per row does not fit "
+                             f"{count} rows of {width}")
+
+        # Every table carries its own indices, so a cell's own slew index overrides the template's.
         self.open(f"{kind} ({template})")
-        self.line(f'index_1 ("{row(SLEWS)}");')
-        if index_2:
-            self.line(f'index_2 ("{row(LOADS)}");')
+        self.line(f'index_1 ("{row(index_1)}");')
+        if index_2 is not None:
+            self.line(f'index_2 ("{row(index_2)}");')
         self.line("values ( \\")
         for position, values in enumerate(rows):
             self.line(f'  "{row(values)}"' + (", \\" if position < len(rows) - 1 else " \\"))
@@ -157,7 +163,7 @@ def write_cell(writer, tables):
         if tables.passive.get(pin):
             writer.open("internal_power ()")
             for edge, energy in tables.passive[pin].items():
-                writer.table(f"{edge}_power", PASSIVE_TEMPLATE, [energy], index_2=False)
+                writer.table(f"{edge}_power", PASSIVE_TEMPLATE, [energy], cell.slews)
             writer.close()
         writer.close()
 
@@ -179,8 +185,9 @@ def write_cell(writer, tables):
                 writer.attribute("when", f'"{when_text(arc)}"')
             for edge in ("rise", "fall"):
                 if edge in edges:
-                    writer.table(f"cell_{edge}", DELAY_TEMPLATE, edges[edge]["delay"])
-                    writer.table(f"{edge}_transition", DELAY_TEMPLATE, edges[edge]["transition"])
+                    writer.table(f"cell_{edge}", DELAY_TEMPLATE, edges[edge]["delay"], cell.slews, LOADS)
+                    writer.table(f"{edge}_transition", DELAY_TEMPLATE, edges[edge]["transition"], cell.slews,
+                                 LOADS)
             writer.close()
         for arc, edges in arcs:
             writer.open("internal_power ()")
@@ -189,7 +196,7 @@ def write_cell(writer, tables):
                 writer.attribute("when", f'"{when_text(arc)}"')
             for edge in ("rise", "fall"):
                 if edge in edges:
-                    writer.table(f"{edge}_power", ENERGY_TEMPLATE, edges[edge]["energy"])
+                    writer.table(f"{edge}_power", ENERGY_TEMPLATE, edges[edge]["energy"], cell.slews, LOADS)
             writer.close()
         writer.close()
     writer.close()
