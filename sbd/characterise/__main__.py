@@ -17,7 +17,7 @@ def main(argv=None):
     parser.add_argument("--work", default="build/characterise", help="folder for the ngspice runs")
     parser.add_argument("--cell", action="extend", nargs="+", default=[], help="cells to characterise (default: all)")
     parser.add_argument("--corner", action="extend", nargs="+", default=[], help="corners to run (default: all)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs at a time")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at a time")
     arguments = parser.parse_args(argv)
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
