@@ -11,7 +11,7 @@ make setup views
 make check
 ```
 
-`make setup views` makes the Python environment and builds the library views in `build/` (GDS, LEF, extracted netlists, Liberty and Verilog). The reports will be built by the same command once the block exists. `make check` runs the tests and sign-off.
+`make setup views` makes the Python environment and builds the library views in `build/` (GDS, LEF, extracted netlists, Liberty, Verilog and datasheet tables). The reports will be built by the same command once the block exists. `make check` runs the tests and sign-off.
 
 The test command, which CI (`.ci/run`) runs exactly, is `make setup views check`.
 
@@ -21,8 +21,9 @@ The test command, which CI (`.ci/run`) runs exactly, is `make setup views check`
 | `cells` | runs every layout script, writes `build/gds/` and `build/lef/` |
 | `extract` | `signoff extract signoff/sg13g2_sbd.toml`, writes `build/extracted/` |
 | `lib` | characterises the extracted netlists into `build/lib/`, then writes the Verilog specify values into `build/verilog/` |
-| `views` | `cells`, `extract` and `lib` in that order |
-| `update` | copies the rebuilt LEF, Liberty and Verilog over the committed ones |
+| `datasheets` | fills the tables of each `cells/<cell>/datasheet.rst` from the Liberty files into `build/datasheets/` |
+| `views` | `cells`, `extract`, `lib` and `datasheets` in that order |
+| `update` | copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones |
 | `test` | pytest on `tests/` |
 | `signoff` | `signoff run signoff/sg13g2_sbd.toml` |
 | `check` | `test`, then `signoff`, then prints the pending list |
