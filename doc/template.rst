@@ -94,4 +94,4 @@ The drawing helpers (``sbd/draw.py``) place every transistor in one of two rows 
      - moved right onto the 0.48 um grid
      - the router's vertical tracks
 
-Gates of one column are common to both rows. Each contact column carries a vertical Metal1 strap, and a net that must cross a strap runs on Metal2 along one of the three tracks, with Via1 at both ends. Such Metal2 is short and horizontal, and the LEF reports it as an obstruction. Input pins are vertical Metal1 bars 0.21 um wide over two tracks, and output pins are the full-height strap of the output column, widened in the same way.
+Gates of one column are common to both rows. Each contact column carries a vertical Metal1 strap, and a net that must cross a strap runs on Metal2 along one of the three tracks, with Via1 at both ends. Such Metal2 is short and horizontal, and the LEF reports it as an obstruction. Input pins are vertical Metal1 bars 0.21 um wide over two tracks, and output pins are the full-height strap of the output column, widened in the same way. Where an input net runs along the cell on Metal2 (A of MDelay), that Metal2 is drawn as a pin shape too, so that the cell's own Via1 does not take the landing of a pin track. A test counts the via landings of every signal pin in the committed LEF and requires two.
