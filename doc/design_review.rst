@@ -113,7 +113,7 @@ A second review of the plan raised three more cases.
 Review of the first two cells
 -----------------------------
 
-The departures of the first two cells from the plan were reviewed in the same way: the device rows and three wiring tracks of the drawing helpers, Metal2 inside cells, the fully static SBD_PC with RN to PC arcs, the four-stage MDelay and the per-corner Liberty names. The reviewer ran the extracted cells in ngspice at tt and ss, routed a 105-instance test block in OpenROAD at up to 88% utilization (every pin reached, no violation, clean in the kit's DRC) and ran the kit's DRC on it.
+The departures of the first two cells from the plan were reviewed by a reviewer who had no part in them and was given the statement of work, the plan, a note of the changes and the built views. The changes were the device rows and three wiring tracks of the drawing helpers, Metal2 inside cells, the fully static SBD_PC with RN to PC arcs, the four-stage MDelay and the per-corner Liberty names. The reviewer ran the extracted cells in ngspice at tt and ss, routed a 105-instance test block in OpenROAD at up to 88% utilization (every pin reached, no violation, clean in the kit's DRC) and ran the kit's DRC on it.
 
 .. list-table::
    :header-rows: 1
