@@ -203,7 +203,7 @@ def read_macros(text):
 
 
 def landings(text, rules):
-    """Track points where a via lands on each signal pin, clear of the cell's own obstructions."""
+    """Track points where a via lands on each signal pin, clear of the cell's obstructions and other pins."""
     def region(boxes):
         result = db.Region()
         for x0, y0, x1, y1 in boxes:
@@ -218,11 +218,18 @@ def landings(text, rules):
     counts = {}
     for name, macro in read_macros(text).items():
         width, height = macro["size"]
-        obstruction = {layer: region(boxes) for layer, boxes in macro["obs"].items()}
         counts[name] = {}
         for pin, layers in macro["pins"].items():
             if macro["uses"].get(pin, "SIGNAL") != "SIGNAL":
                 continue
+
+            # other pins' shapes block a landing as much as the obstructions do
+            blocking = {}
+            for other, shapes in [("OBS", macro["obs"])] + list(macro["pins"].items()):
+                if other != pin:
+                    for layer, boxes in shapes.items():
+                        blocking.setdefault(layer, []).extend(boxes)
+            obstruction = {layer: region(boxes) for layer, boxes in blocking.items()}
             points = set()
             for layer, boxes in layers.items():
                 if layer not in lower:

@@ -96,3 +96,9 @@ def test_every_signal_pin_of_the_library_has_two_landings():
             assert pins, f"{macro} has no signal pin"
             for pin, count in pins.items():
                 assert count >= 2, f"{macro}/{pin} offers {count} via landings on the track grid"
+
+
+def test_metal2_of_another_pin_takes_a_landing_away():
+    counts = landing_counts("neighbour.lef")
+    assert counts["TWO"] == 1
+    assert counts["NEIGHBOUR"] == 1
