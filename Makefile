@@ -3,13 +3,14 @@ BASE_PYTHON ?= python3.11
 CONFIG = signoff/sg13g2_sbd.toml
 TYPICAL_LIB = build/lib/sg13g2_sbd_tt_1p20V_25C.lib
 SLOW_LIB = build/lib/sg13g2_sbd_ss_1p08V_125C.lib
+JOBS ?=  # decks at a time, the cores this process may use when empty
 CELLS = $(shell $(PY) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/library.toml", "rb"))))' 2>/dev/null)
 
 # The machine's own PDK names another kit, and the kit's ngspice .spiceinit reads this one.
 export PDK = ihp-sg13g2
 
 .NOTPARALLEL:
-.PHONY: setup kit cells extract lib datasheets views update test signoff check clean
+.PHONY: setup environment kit cells extract lib datasheets views update test signoff check clean
 
 # PYTHON ENVIRONMENT
 setup: .venv/installed
@@ -21,25 +22,28 @@ setup: .venv/installed
 	$(PY) -m pip install --no-input -r requirements.txt
 	touch $@
 
+environment:
+	@test -f .venv/installed || { echo "no Python environment in .venv; run 'make setup' first" >&2; exit 1; }
+
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "no kit $(PDK) under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
 
 # VIEWS
-cells: kit
+cells: environment kit
 	$(PY) -m sbd.build --out build
 
 extract: kit
 	signoff extract $(CONFIG)
 
-lib: kit
-	$(PY) -m sbd.characterise --config $(CONFIG) --out build/lib
+lib: environment kit
+	$(PY) -m sbd.characterise --config $(CONFIG) --out build/lib $(if $(strip $(JOBS)),--jobs $(strip $(JOBS)))
 	$(PY) -m sbd.verilog --lib $(TYPICAL_LIB) --out build/verilog
 
-datasheets:
+datasheets: environment
 	$(PY) -m sbd.datasheet --lib tt=$(TYPICAL_LIB) --lib ss=$(SLOW_LIB) --kit-root $(PDK_ROOT) --out build/datasheets $(CELLS)
 
-views: cells extract lib datasheets
+views: environment cells extract lib datasheets
 
 update:
 	mkdir -p lef lib
@@ -60,14 +64,14 @@ update:
 	done
 
 # CHECKS
-test:
+test: environment
 	$(PY) -m pytest -q tests
 
 signoff: kit
 	signoff run $(CONFIG)
 
 # Sign-off runs even after a failed test, and the pending list is printed either way.
-check:
+check: environment
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

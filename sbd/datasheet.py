@@ -4,7 +4,7 @@ import sys
 from bisect import bisect_right
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from sbd.liberty import Library, LibertyError, attribute, direction, number, text
 
 ROOT = Path(__file__).resolve().parent.parent
 START = ".. datasheet tables start"
@@ -18,7 +18,7 @@ SLEW_NS = 0.0966  # ns, the second value of the kit's slew index, and the top of
 LOAD_PF = 0.01
 
 
-class DatasheetError(ValueError):
+class DatasheetError(LibertyError):
     pass
 
 
@@ -26,49 +26,15 @@ UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW"}
 
 
 def read_library(path):
-    try:
-        library = parse_liberty(Path(path).read_text())
-    except FileNotFoundError:
-        raise DatasheetError(f"{path}: Liberty file not found") from None
+    library = Library(path)
     for key, expected in UNITS.items():
-        if str(library[key]).strip('"') != expected:
-            raise DatasheetError(f"{path}: {key} is {library[key]}, the tables assume {expected}")
-    load = library.get_attributes("capacitive_load_unit")
-    if not load or numbers(load[0]) != [1.0] or "pf" not in str(load[0]).lower():
+        value = attribute(library.group, key, path)
+        if value is None or text(value) != expected:
+            raise DatasheetError(f"{path}: {key} is {value}, the tables assume {expected}")
+    load = attribute(library.group, "capacitive_load_unit", path)
+    if not isinstance(load, list) or len(load) != 2 or load[0] != 1 or text(load[1]).lower() != "pf":
         raise DatasheetError(f"{path}: capacitive_load_unit is not (1, pf)")
     return library
-
-
-def find_cell(library, name):
-    for group in library.get_groups("cell"):
-        if str(group.args[0]).strip('"') == name:
-            return group
-    raise DatasheetError(f"no cell {name} in the Liberty file")
-
-
-def numbers(attribute):
-    text = " ".join(str(item) for item in (attribute if isinstance(attribute, list) else [attribute]))
-    return [float(value) for value in re.findall(r"-?[0-9.]+(?:[eE][-+]?[0-9]+)?", text)]
-
-
-def table_values(table, template):
-    """Index lists and rows of a Liberty table group, with the template's indices where it has none."""
-    def index(key):
-        value = table[key] if table[key] is not None else template.get(key)
-        return numbers(value) if value is not None else None
-
-    first, second = index("index_1"), index("index_2")
-    if first is None:
-        raise DatasheetError("a table with no index_1")
-    flat = numbers(table["values"])
-    if second is None:
-        if len(flat) != len(first):
-            raise DatasheetError("table size does not match its index")
-        return first, None, [flat]
-    if len(flat) != len(first) * len(second):
-        raise DatasheetError("table size does not match its indices")
-    rows = [flat[i * len(second):(i + 1) * len(second)] for i in range(len(first))]
-    return first, second, rows
 
 
 def interpolate(index, value):
@@ -82,128 +48,176 @@ def interpolate(index, value):
     return lower, upper, (value - index[lower]) / (index[upper] - index[lower])
 
 
-def lookup(table, slew, load, template):
+def lookup(table, slew, load):
     """Table value at an input slew and output load, by bilinear interpolation."""
-    first, second, rows = table_values(table, template)
-    if second is None:
-        raise DatasheetError("a one-dimensional delay table")
-    x, y = (slew, load) if template["order"] == "slew_first" else (load, slew)
-    i0, i1, u = interpolate(first, x)
-    j0, j1, v = interpolate(second, y)
-    low = rows[i0][j0] * (1 - v) + rows[i0][j1] * v
-    high = rows[i1][j0] * (1 - v) + rows[i1][j1] * v
+    if len(table.indices) != 2:
+        raise DatasheetError(f"{table.where}: a one-dimensional delay table")
+    i0, i1, u = interpolate(table.slews, slew)
+    j0, j1, v = interpolate(table.loads, load)
+    low = table.at(i0, j0) * (1 - v) + table.at(i0, j1) * v
+    high = table.at(i1, j0) * (1 - v) + table.at(i1, j1) * v
     return low * (1 - u) + high * u
 
 
-def templates(library):
-    found = {}
-    for group in library.get_groups("lu_table_template"):
-        found[str(group.args[0]).strip('"')] = {
-            "order": "slew_first" if "transition" in str(group["variable_1"]) else "load_first",
-            "index_1": group["index_1"],
-            "index_2": group["index_2"],
-        }
-    return found
-
-
-def arcs(library, cell):
-    known = templates(library)
+def arcs(library, name):
     result = []
-    for pin in cell.get_groups("pin"):
+    for pin in library.cell(name).get_groups("pin"):
+        target = text(pin.args[0])
         for timing in pin.get_groups("timing"):
-            related = str(timing["related_pin"]).strip('"')
-            when = timing["when"]
-            for kind, edge in (("cell_rise", "rise"), ("cell_fall", "fall")):
-                tables = timing.get_groups(kind)
+            related = attribute(timing, "related_pin", f"{library.path}: cell {name}, pin {target}")
+            if related is None:
+                raise DatasheetError(f"{library.path}: cell {name}, pin {target} has a timing group with no "
+                                     f"related_pin")
+            related = text(related)
+            when = attribute(timing, "when", f"{library.path}: cell {name}, arc {related}->{target}")
+            for edge in ("rise", "fall"):
+                tables = timing.get_groups(f"cell_{edge}")
                 if not tables:
                     continue
-                slew = timing.get_groups("rise_transition" if edge == "rise" else "fall_transition")
-                name = str(tables[0].args[0]).strip('"')
-                if name not in known:
-                    raise DatasheetError(f"table template {name} is not in the library")
-                template = known[name]
+                slews = timing.get_groups(f"{edge}_transition")
+                where = f"{library.path}: cell {name}, arc {related}->{target}"
                 result.append({
                     "from": related,
-                    "to": str(pin.args[0]).strip('"'),
+                    "to": target,
                     "edge": edge,
-                    "when": str(when).strip('"') if when is not None else "",
-                    "delay": lookup(tables[0], SLEW_NS, LOAD_PF, template),
-                    "slew": lookup(slew[0], SLEW_NS, LOAD_PF, template) if slew else None,
+                    "when": text(when) if when is not None else "",
+                    "delay": lookup(library.table(tables[0], f"{where} cell_{edge}"), SLEW_NS, LOAD_PF),
+                    "slew": lookup(library.table(slews[0], f"{where} {edge}_transition"), SLEW_NS, LOAD_PF)
+                    if slews else None,
                 })
     return result
 
 
-def pin_caps(cell):
-    return {str(pin.args[0]).strip('"'): float(pin["capacitance"])
-            for pin in cell.get_groups("pin") if pin["capacitance"] is not None}
+def pin_caps(library, name):
+    caps = {}
+    for pin in library.cell(name).get_groups("pin"):
+        where = f"{library.path}: cell {name}, pin {text(pin.args[0])}"
+        value = attribute(pin, "capacitance", where)
+        if value is not None:
+            caps[text(pin.args[0])] = number(value, f"{where}: capacitance")
+    return caps
 
 
-def worst_leakage(cell):
-    values = [float(group["value"]) for group in cell.get_groups("leakage_power")]
-    if cell["cell_leakage_power"] is not None:
-        values.append(float(cell["cell_leakage_power"]))
+def pin_limits(library, name):
+    """Direction, max_transition and max_capacitance of each pin, None for a limit the Liberty does not give."""
+    limits = {}
+    for pin in library.cell(name).get_groups("pin"):
+        where = f"{library.path}: cell {name}, pin {text(pin.args[0])}"
+        limits[text(pin.args[0])] = {
+            "direction": direction(pin, where),
+            "max_transition": library.limit(pin, "max_transition", where),
+            "max_capacitance": library.limit(pin, "max_capacitance", where),
+        }
+    return limits
+
+
+def worst_leakage(library, name):
+    cell = library.cell(name)
+    where = f"{library.path}: cell {name}"
+    values = [number(attribute(group, "value", where), f"{where}: leakage_power value")
+              for group in cell.get_groups("leakage_power")]
+    total = attribute(cell, "cell_leakage_power", where)
+    if total is not None:
+        values.append(number(total, f"{where}: cell_leakage_power"))
     if not values:
-        raise DatasheetError("no leakage in the cell")
+        raise DatasheetError(f"{where}: no leakage in the cell")
     return max(values)
 
 
-def worst_arcs(library, cell):
+def worst_arcs(library, name):
     """Slowest delay of each from, to and edge over its side states."""
     worst = {}
-    for arc in arcs(library, cell):
+    for arc in arcs(library, name):
         key = (arc["from"], arc["to"], arc["edge"])
         if key not in worst or arc["delay"] > worst[key]["delay"]:
             worst[key] = arc
     return worst
 
 
+def same_keys(found, what):
+    """The keys of the first corner, which every other corner must share."""
+    corners = list(found)
+    for corner in corners[1:]:
+        if list(found[corner]) != list(found[corners[0]]):
+            raise DatasheetError(f"{what} differ between corners: {list(found[corners[0]])} at {corners[0]}, "
+                                 f"{list(found[corner])} at {corner}")
+    return list(found[corners[0]])
+
+
+def table_head(title, columns):
+    return [title, "", ".. list-table::", "   :header-rows: 1", "", f"   * - {columns[0]}",
+            *[f"     - {column}" for column in columns[1:]]]
+
+
+def scaled(value, factor, form):
+    return "none" if value is None else format(value * factor, form)
+
+
 def tables(cell_name, libraries, kit_names, kit_libraries):
     corners = list(libraries)
     lines = []
 
+    # CORNERS
+    conditions = {corner: libraries[corner].conditions() for corner in corners}
+    lines += table_head("Corners, from the header of each Liberty file",
+                        ["Corner", "Operating conditions", "Process factor", "Voltage (V)", "Temperature (C)"])
+    for corner in corners:
+        found = conditions[corner]
+        lines += [f"   * - {corner}", f"     - {found['name'] or 'none'}", f"     - {found['process']:g}",
+                  f"     - {found['voltage']:g}", f"     - {found['temperature']:g}"]
+    lines.append("")
+
     # PINS
-    cells = {corner: find_cell(libraries[corner], cell_name) for corner in corners}
-    caps = {corner: pin_caps(cells[corner]) for corner in corners}
-    lines += ["Pins", "", ".. list-table::", "   :header-rows: 1", "",
-              "   * - Pin", *[f"     - Capacitance {c} (fF)" for c in corners]]
-    for pin in caps[corners[0]]:
+    caps = {corner: pin_caps(libraries[corner], cell_name) for corner in corners}
+    lines += table_head("Pins", ["Pin", *[f"Capacitance {c} (fF)" for c in corners]])
+    for pin in same_keys(caps, f"{cell_name}: pins with a capacitance"):
         lines.append(f"   * - {pin}")
         lines += [f"     - {caps[c][pin] * 1000:.2f}" for c in corners]
     lines.append("")
 
+    # PIN LIMITS
+    limits = {corner: pin_limits(libraries[corner], cell_name) for corner in corners}
+    lines += table_head("Pin limits, none where the Liberty file gives none",
+                        ["Pin", "Direction", *[f"Max transition {c} (ps)" for c in corners],
+                         *[f"Max capacitance {c} (fF)" for c in corners]])
+    for pin in same_keys(limits, f"{cell_name}: pins"):
+        directions = {limits[c][pin]["direction"] for c in corners}
+        if len(directions) != 1:
+            raise DatasheetError(f"{cell_name}: pin {pin} has directions {sorted(directions)} at different corners")
+        lines += [f"   * - {pin}", f"     - {directions.pop()}"]
+        lines += [f"     - {scaled(limits[c][pin]['max_transition'], 1000, '.1f')}" for c in corners]
+        lines += [f"     - {scaled(limits[c][pin]['max_capacitance'], 1000, '.1f')}" for c in corners]
+    lines.append("")
+
     # TIMING
-    worst = {corner: worst_arcs(libraries[corner], cells[corner]) for corner in corners}
-    lines += [f"Timing at {SLEW_NS * 1000:.1f} ps input transition (the second value of the kit's slew index) "
-              f"and {LOAD_PF * 1000:.0f} fF load, the slowest side state of each arc", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Arc", *[f"     - Delay {c} (ps)" for c in corners],
-              *[f"     - Transition {c} (ps)" for c in corners]]
-    for key in worst[corners[0]]:
+    worst = {corner: worst_arcs(libraries[corner], cell_name) for corner in corners}
+    lines += table_head(f"Timing at {SLEW_NS * 1000:.1f} ps input transition (the second value of the kit's slew "
+                        f"index) and {LOAD_PF * 1000:.0f} fF load, the slowest side state of each arc",
+                        ["Arc", *[f"Delay {c} (ps)" for c in corners], *[f"Transition {c} (ps)" for c in corners]])
+    for key in same_keys(worst, f"{cell_name}: arcs"):
         source, target, edge = key
         lines.append(f"   * - {source} to {target} {edge}")
         lines += [f"     - {worst[c][key]['delay'] * 1000:.1f}" for c in corners]
-        lines += [f"     - {worst[c][key]['slew'] * 1000:.1f}" for c in corners]
+        lines += [f"     - {scaled(worst[c][key]['slew'], 1000, '.1f')}" for c in corners]
     lines.append("")
 
     # AREA AND LEAKAGE
-    lines += ["Area and leakage", "", ".. list-table::", "   :header-rows: 1", "",
-              "   * - Cell", "     - Area (um2)", *[f"     - Worst leakage {c} (pW)" for c in corners]]
-    rows = [(cell_name, cells)]
-    for name in kit_names:
-        rows.append((name, {c: find_cell(kit_libraries[c], name) for c in corners}))
-    for name, group in rows:
-        lines.append(f"   * - {name}")
-        lines.append(f"     - {float(group[corners[0]]['area']):.2f}")
-        lines += [f"     - {worst_leakage(group[c]):.3g}" for c in corners]
+    lines += table_head("Area and leakage", ["Cell", "Area (um2)", *[f"Worst leakage {c} (pW)" for c in corners]])
+    rows = [(cell_name, libraries)] + [(name, kit_libraries) for name in kit_names]
+    for name, sources in rows:
+        first = sources[corners[0]]
+        area = number(attribute(first.cell(name), "area", f"{first.path}: cell {name}"),
+                      f"{first.path}: cell {name}: area")
+        lines += [f"   * - {name}", f"     - {area:.2f}"]
+        lines += [f"     - {worst_leakage(sources[c], name):.3g}" for c in corners]
     lines.append("")
 
     # KIT CELLS
     if kit_names:
-        lines += [f"Kit cells at the same point (their own Liberty), slowest arc of each edge", "",
-                  ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Cell", "     - Edge", *[f"     - Delay {c} (ps)" for c in corners]]
+        lines += table_head("Kit cells at the same point (their own Liberty), slowest arc of each edge",
+                            ["Cell", "Edge", *[f"Delay {c} (ps)" for c in corners]])
         for name in kit_names:
-            kit_worst = {c: worst_arcs(kit_libraries[c], find_cell(kit_libraries[c], name)) for c in corners}
+            kit_worst = {c: worst_arcs(kit_libraries[c], name) for c in corners}
             for edge in ("rise", "fall"):
                 delays = {c: max((a["delay"] for k, a in kit_worst[c].items() if k[2] == edge), default=None)
                           for c in corners}
@@ -217,14 +231,14 @@ def tables(cell_name, libraries, kit_names, kit_libraries):
 
 
 def fill(sheet_path, libraries, kit_libraries, out_path):
-    text = Path(sheet_path).read_text()
-    if text.count(START) != 1 or text.count(END) != 1 or text.index(START) > text.index(END):
+    sheet = Path(sheet_path).read_text()
+    if sheet.count(START) != 1 or sheet.count(END) != 1 or sheet.index(START) > sheet.index(END):
         raise DatasheetError(f"{sheet_path}: needs one '{START}' line before one '{END}' line")
     cell_name = Path(sheet_path).parent.name
-    match = KIT.search(text)
+    match = KIT.search(sheet)
     kit_names = match.group(1).split() if match else []
     body = tables(cell_name, libraries, kit_names, kit_libraries)
-    head, rest = text.split(START, 1)
+    head, rest = sheet.split(START, 1)
     tail = rest.split(END, 1)[1]
     marker = f"{START} (written by sbd/datasheet.py from the Liberty files; do not edit below)"
     new = head + marker + "\n\n" + "\n".join(body) + "\n" + END + tail
@@ -241,17 +255,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     libraries, kit_libraries = {}, {}
-    for item in args.lib:
-        corner, _, path = item.partition("=")
-        if corner not in KIT_LIBS or not path:
-            raise SystemExit(f"--lib {item}: expected tt=PATH or ss=PATH")
-        libraries[corner] = read_library(path)
-        kit_libraries[corner] = read_library(Path(args.kit_root) / KIT_LIBS[corner])
-    for cell in args.cells:
-        sheet = ROOT / "cells" / cell / "datasheet.rst"
-        out = Path(args.out) / f"{cell}.rst"
-        fill(sheet, libraries, kit_libraries, out)
-        print(f"{cell}: {out}")
+    try:
+        for item in args.lib:
+            corner, _, path = item.partition("=")
+            if corner not in KIT_LIBS or not path:
+                raise SystemExit(f"--lib {item}: expected tt=PATH or ss=PATH")
+            libraries[corner] = read_library(path)
+            kit_libraries[corner] = read_library(Path(args.kit_root) / KIT_LIBS[corner])
+        for cell in args.cells:
+            sheet = ROOT / "cells" / cell / "datasheet.rst"
+            out = Path(args.out) / f"{cell}.rst"
+            fill(sheet, libraries, kit_libraries, out)
+            print(f"{cell}: {out}")
+    except (LibertyError, FileNotFoundError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -86,14 +86,7 @@ def abstract(gds_path, cdl_path, cell=None):
         raise LefError(f"{gds_path}: pin labels {extra} are not ports of the CDL")
 
     # OBSTRUCTIONS
-    obstructions = {}
-    for metal in ROUTING:
-        rest = region(metal)
-        for shapes in pins.values():
-            if metal in shapes:
-                rest -= shapes[metal]
-        if not rest.is_empty():
-            obstructions[metal] = rest
+    obstructions = _obstructions({metal: region(metal) for metal in ROUTING}, pins)
     via = region("Via1")
     if not via.is_empty():
         obstructions["Via1"] = via
@@ -127,7 +120,26 @@ def abstract(gds_path, cdl_path, cell=None):
             lines += _rects(shapes, dbu, "      ")
         lines.append("  END")
     lines.append(f"END {name}")
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+
+    # OBS CLEAR OF PINS
+    clashes = overlaps(text)
+    if clashes:
+        shown = ", ".join(f"{pin} {layer} {pin_box} under {obs_box}" for _, pin, layer, pin_box, obs_box in clashes)
+        raise LefError(f"{gds_path}: OBS overlaps pin metal: {shown}")
+    return text
+
+
+def _obstructions(metals, pins):
+    """Metal of each routing layer that belongs to no pin."""
+    obstructions = {}
+    for metal, rest in metals.items():
+        for shapes in pins.values():
+            if metal in shapes:
+                rest -= shapes[metal]
+        if not rest.is_empty():
+            obstructions[metal] = rest
+    return obstructions
 
 
 def write(gds_path, cdl_path, lef_path, cell=None):
@@ -200,6 +212,23 @@ def read_macros(text):
         if found["size"] is None:
             raise LefError(f"macro {name} has no SIZE")
     return macros
+
+
+def overlaps(text):
+    """Pin and OBS rectangles of one layer that share area, as (macro, pin, layer, pin box, OBS box)."""
+    found = []
+    for name, macro in read_macros(text).items():
+        for pin, layers in macro["pins"].items():
+            for layer, boxes in layers.items():
+                for pin_box in boxes:
+                    for obs_box in macro["obs"].get(layer, []):
+                        if _share_area(pin_box, obs_box):
+                            found.append((name, pin, layer, pin_box, obs_box))
+    return found
+
+
+def _share_area(first, second):
+    return first[0] < second[2] and second[0] < first[2] and first[1] < second[3] and second[1] < first[3]
 
 
 def landings(text, rules):

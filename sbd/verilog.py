@@ -3,8 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
+from sbd import liberty
 from sbd.characterise.logic import Expression, ExpressionError
 
 # TABLE POINT OF THE SPECIFY DELAYS
@@ -17,12 +16,8 @@ PATH = re.compile(r"^\s*(?:if\s*\((?P<condition>.*)\)\s*)?\(\s*(?P<source>\w+)\s
                   r"\s*=\s*(?P<delays>[^;]*);\s*$")
 
 
-class ModelError(ValueError):
+class ModelError(liberty.LibertyError):
     pass
-
-
-def text(value):
-    return value.value if hasattr(value, "value") else str(value)
 
 
 def canonical(condition):
@@ -40,32 +35,13 @@ def nearest(index, target):
     return min(range(len(index)), key=lambda position: abs(index[position] - target))
 
 
-class Library:
+class Library(liberty.Library):
     def __init__(self, path):
-        self.path = Path(path)
-        try:
-            self.group = parse_liberty(self.path.read_text())
-        except FileNotFoundError:
-            raise ModelError(f"{path}: Liberty file not found") from None
-        except Exception as error:
-            raise ModelError(f"{path}: not readable as Liberty: {error}") from None
+        super().__init__(path)
         conditions = self.group.get_groups("operating_conditions")
         if len(conditions) != 1:
             raise ModelError(f"{path}: needs one operating_conditions group")
-        self.condition = conditions[0].args[0]
-        self.cells = {cell.args[0]: cell for cell in self.group.get_groups("cell")}
-        self.templates = {template.args[0]: template for template in self.group.get_groups("lu_table_template")}
-
-    def index(self, table, key, where):
-        """The table's own index, or its template's where the table gives none."""
-        for group in (table, self.templates.get(table.args[0])):
-            if group is None or group[key] is None:
-                continue
-            try:
-                return [float(value) for value in group.get_array(key)[0]]
-            except (TypeError, ValueError):
-                raise ModelError(f"{where}: {key} is not a list of numbers") from None
-        raise ModelError(f"{where}: no {key} in the table or in its template {table.args[0]}")
+        self.condition = liberty.text(conditions[0].args[0])
 
     def delays(self, name):
         """Specify paths of a cell, {(condition, source, target): (values, text)}, and the table point."""
@@ -75,10 +51,13 @@ class Library:
         points = set()
         for pin in self.cells[name].get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                source = text(timing["related_pin"])
-                target = pin.args[0]
-                when = timing["when"]
-                condition = canonical(text(when)) if when is not None else None
+                target = liberty.text(pin.args[0])
+                related = liberty.attribute(timing, "related_pin", f"{self.path}: cell {name}, pin {target}")
+                if related is None:
+                    raise ModelError(f"{self.path}: cell {name}, pin {target} has a timing group with no related_pin")
+                source = liberty.text(related)
+                when = liberty.attribute(timing, "when", f"{self.path}: cell {name}, arc {source}->{target}")
+                condition = canonical(liberty.text(when)) if when is not None else None
                 values = []
                 for edge in ("rise", "fall"):
                     tables = timing.get_groups(f"cell_{edge}")
@@ -86,20 +65,11 @@ class Library:
                         continue
                     if len(tables) > 1:
                         raise ModelError(f"{self.path}: cell {name}, arc {source}->{target} has two cell_{edge}")
-                    table = tables[0]
                     where = f"{self.path}: cell {name}, arc {source}->{target} cell_{edge}"
-                    index_1 = self.index(table, "index_1", where)
-                    index_2 = self.index(table, "index_2", where)
-                    try:
-                        grid = table.get_array("values")
-                    except (TypeError, ValueError):
-                        raise ModelError(f"{where}: values are missing or not numbers") from None
-                    if grid.shape != (len(index_1), len(index_2)):
-                        raise ModelError(f"{where}: values are {grid.shape[0]} by {grid.shape[-1]}, "
-                                         f"the indices {len(index_1)} by {len(index_2)}")
-                    row, column = nearest(index_1, SLEW), nearest(index_2, LOAD)
-                    points.add((index_1[row], index_2[column]))
-                    values.append(float(grid[row][column]))
+                    table = self.table(tables[0], where)
+                    row, column = nearest(table.slews, SLEW), nearest(table.loads, LOAD)
+                    points.add((table.slews[row], table.loads[column]))
+                    values.append(table.at(row, column))
                 if not values:
                     raise ModelError(f"{self.path}: cell {name}, arc {source}->{target} has no cell_rise or cell_fall")
                 key = (condition, source, target)
@@ -185,7 +155,7 @@ def main(argv=None):
             if not model.is_file():
                 raise ModelError(f"{model}: model not found")
             written.append((out / f"{name}.v", rewrite(model, library, name)))
-    except ModelError as error:
+    except liberty.LibertyError as error:
         print(f"verilog: {error}", file=sys.stderr)
         return 1
 

@@ -5,6 +5,7 @@ import pytest
 
 from sbd.characterise.__main__ import main
 from sbd.characterise.config import Config, ConfigError, cell_width
+from sbd.characterise.deck import Corner
 
 ROOT = Path(__file__).parent.parent
 CASES = Path("tests/cases/characterise")
@@ -45,6 +46,53 @@ def test_unknown_corner_fails():
 def test_bad_corner_fails(name, message):
     with pytest.raises(ConfigError, match=message):
         Config(CASES / name, root=ROOT)
+
+
+# CORNERS OVER AN INCLUDE
+def test_corner_split_over_an_include_is_joined():
+    config = Config(CASES / "split.toml", root=ROOT)
+    assert config.corners == [
+        Corner("tt", "tt", 1.2, 25.0, "build/lib/case_tt_1p20V_25C.lib"),
+        Corner("ss", "ss", 1.08, 125.0, "build/lib/case_ss_1p08V_125C.lib"),
+    ]
+
+
+def test_key_given_twice_with_another_value_fails():
+    with pytest.raises(ConfigError, match=r"corner tt: 'vdd' is 1\.2 in tests/cases/characterise/split_limits"
+                                          r"\.toml and 1\.1 in tests/cases/characterise/split_clash\.toml"):
+        Config(CASES / "split_clash.toml", root=ROOT)
+
+
+def test_corner_with_its_lib_in_neither_file_fails():
+    with pytest.raises(ConfigError, match=r"split_limits\.toml: corner tt: 'lib' is missing"):
+        Config(CASES / "split_no_lib.toml", root=ROOT)
+
+
+@pytest.mark.parametrize("first, second", [("1", "true"), ("true", "1")])
+def test_flag_and_number_are_not_one_value(tmp_path, first, second):
+    (tmp_path / "limits.toml").write_text(f"[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = {first}\ntemp = 25\n")
+    (tmp_path / "signoff.toml").write_text(f"include = 'limits.toml'\n[[corner]]\nname = 'tt'\nvdd = {second}\n"
+                                           f"lib = 'tt.lib'\n")
+    with pytest.raises(ConfigError, match="'vdd' is"):
+        Config("signoff.toml", root=tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[corner]]\nprocess = 'tt'\n", r"a \[\[corner\]\] table has no name"),
+    ("[[corner]]\nname = 'tt'\n[[corner]]\nname = 'tt'\n", "corner tt is given twice in this file"),
+])
+def test_corner_without_a_name_or_twice_in_one_file_fails(tmp_path, text, message):
+    (tmp_path / "signoff.toml").write_text(text)
+    with pytest.raises(ConfigError, match=message):
+        Config("signoff.toml", root=tmp_path)
+
+
+def test_project_corners_join_the_locked_limits():
+    config = Config("signoff/sg13g2_sbd.toml", root=ROOT)
+    assert [(corner.name, corner.process, corner.vdd, corner.temp) for corner in config.corners] == [
+        ("tt", "tt", 1.2, 25.0), ("ss", "ss", 1.08, 125.0)]
+    assert [corner.lib for corner in config.corners] == [
+        "build/lib/sg13g2_sbd_tt_1p20V_25C.lib", "build/lib/sg13g2_sbd_ss_1p08V_125C.lib"]
 
 
 def test_garbled_configuration_fails(tmp_path):

@@ -43,10 +43,12 @@ def simulate(tmp_path):
     return {edge: float(values[f"{edge}_delay"]) * 1e9 for edge in ("rise", "fall")}
 
 
+@pytest.mark.views
 def test_datasheet_delays_agree_with_a_direct_run(tmp_path):
-    assert NETLIST.is_file() and LIBRARY.is_file(), "run 'make views' first"
-    library = datasheet.read_library(LIBRARY)
-    worst = datasheet.worst_arcs(library, datasheet.find_cell(library, "sbd_mdelay4_1"))
+    missing = [str(path.relative_to(ROOT)) for path in (NETLIST, LIBRARY) if not path.is_file()]
+    if missing:
+        pytest.fail(f"run 'make views' first, {' and '.join(missing)} not built", pytrace=False)
+    worst = datasheet.worst_arcs(datasheet.read_library(LIBRARY), "sbd_mdelay4_1")
     direct = simulate(tmp_path)
     for edge in ("rise", "fall"):
         table = worst[("A", "Z", edge)]["delay"]

@@ -5,6 +5,7 @@ import pytest
 from sbd import lef
 from sbd.draw import Cell
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "lef"
 
 
@@ -33,13 +34,18 @@ def test_pins_follow_the_cdl_order_with_their_directions(tmp_path):
 
 
 def test_missing_pininfo_fails(tmp_path):
-    with pytest.raises(lef.LefError, match="PININFO"):
+    with pytest.raises(lef.LefError, match=r"no \*\.PININFO line after \.SUBCKT probe"):
         lef.abstract(probe(tmp_path), CASES / "no_pininfo.cdl")
 
 
 def test_unknown_direction_fails(tmp_path):
-    with pytest.raises(lef.LefError, match="direction"):
+    with pytest.raises(lef.LefError, match="pin A:X has no direction I, O or B"):
         lef.abstract(probe(tmp_path), CASES / "bad_direction.cdl")
+
+
+def test_port_left_out_of_the_pininfo_fails():
+    with pytest.raises(lef.LefError, match=r"no \*\.PININFO direction for \['Y'\]"):
+        lef.read_ports(CASES / "missing_direction.cdl", "probe")
 
 
 def test_port_without_a_pin_fails(tmp_path):
@@ -57,10 +63,48 @@ def test_cell_without_boundary_fails(tmp_path):
         lef.abstract(probe(tmp_path, boundary=False), CASES / "probe.cdl")
 
 
+# OBS CLEAR OF PINS
+def test_obs_of_the_abstract_stays_off_the_pins(tmp_path):
+    text = lef.abstract(probe(tmp_path), CASES / "probe.cdl")
+    assert "RECT 1.7 1.1 1.86 2.3 ;" in text.split("  OBS")[1]
+    assert lef.overlaps(text) == []
+
+
+def test_abstract_with_pin_metal_left_in_the_obs_fails(tmp_path, monkeypatch):
+    def keep_pin_metal(metals, pins):
+        return {metal: region for metal, region in metals.items() if not region.is_empty()}
+    monkeypatch.setattr(lef, "_obstructions", keep_pin_metal)
+    with pytest.raises(lef.LefError, match="OBS overlaps pin metal: A Metal1"):
+        lef.abstract(probe(tmp_path), CASES / "probe.cdl")
+
+
+def test_committed_lef_has_no_obs_over_a_pin():
+    files = sorted((ROOT / "lef").glob("*.lef"))
+    assert files, "no committed LEF"
+    for path in files:
+        assert lef.overlaps(path.read_text()) == [], path.name
+
+
+def test_obs_over_a_pin_is_found_and_one_that_touches_is_not():
+    assert lef.overlaps((CASES / "obs_over_pin.lef").read_text()) == [
+        ("probe", "A", "Metal1", (0.375, 1.1, 0.585, 2.3), (0.5, 2.2, 0.7, 2.5))]
+
+
+def test_obs_just_inside_a_pin_is_found():
+    text = (CASES / "obs_over_pin.lef").read_text().replace("RECT 1.065 1.1 1.3 2.3", "RECT 1.06 1.1 1.3 2.3")
+    assert [clash[1] for clash in lef.overlaps(text)] == ["A", "Y"]
+
+
+def test_obs_on_another_layer_is_no_overlap():
+    assert lef.overlaps((CASES / "landings.lef").read_text()) == []
+
+
+def test_garbled_lef_fails_the_overlap_check():
+    with pytest.raises(lef.LefError, match="garbled RECT"):
+        lef.overlaps((CASES / "garbled_rect.lef").read_text())
+
+
 # VIA LANDINGS
-ROOT = Path(__file__).resolve().parent.parent
-
-
 def landing_counts(name):
     from sbd import rules
     return lef.landings((CASES / name).read_text(), rules.load())["probe"]

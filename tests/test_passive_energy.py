@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from sbd import datasheet
 from sbd.characterise.run import spiceinit
+from sbd.liberty import Library
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "extracted" / "sbd_pc_1.spice"
@@ -53,14 +53,20 @@ def energy(tmp_path, rn, ack):
     return charge * 1.2 * 1e12, values["pc_end"]
 
 
+def listed_energy(path):
+    """REQ falling energy of the Liberty file at the second slew of its table."""
+    library = Library(path)
+    pin = next(group for group in library.cell("sbd_pc_1").get_groups("pin") if group.args[0] == "REQ")
+    table = library.table(pin.get_groups("internal_power")[0].get_groups("fall_power")[0], "REQ fall_power")
+    return table.rows[0][table.slews.index(SLEW)]
+
+
+@pytest.mark.views
 def test_req_falling_energy_agrees_with_a_direct_run(tmp_path):
-    assert NETLIST.is_file() and LIBRARY.is_file(), "run 'make views' first"
-    library = datasheet.read_library(LIBRARY)
-    cell = datasheet.find_cell(library, "sbd_pc_1")
-    pin = next(p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "REQ")
-    table = pin.get_groups("internal_power")[0].get_groups("fall_power")[0]
-    index = datasheet.numbers(table["index_1"])
-    listed = datasheet.numbers(table["values"])[index.index(SLEW)]
+    missing = [str(path.relative_to(ROOT)) for path in (NETLIST, LIBRARY) if not path.is_file()]
+    if missing:
+        pytest.fail(f"run 'make views' first, {' and '.join(missing)} not built", pytrace=False)
+    listed = listed_energy(LIBRARY)
 
     results = {state: energy(tmp_path, *state) for state in ((1, 0), (1, 1), (0, 0), (0, 1))}
     held_high = results[(1, 0)][1]

@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from sbd import verilog
+from sbd.liberty import LibertyError
 from sbd.characterise import cell
 
 ROOT = Path(__file__).parent.parent
@@ -93,7 +94,7 @@ def test_other_line_between_the_markers_fails(tmp_path):
 
 
 def test_missing_liberty_and_missing_model_fail(tmp_path):
-    with pytest.raises(verilog.ModelError, match="not found"):
+    with pytest.raises(LibertyError, match="not found"):
         verilog.Library(tmp_path / "absent.lib")
     _, library = copy_case(tmp_path)
     assert verilog.main(["--lib", str(library), "--out", str(tmp_path / "out"), "--cells", str(tmp_path),
@@ -129,19 +130,19 @@ def test_table_without_an_index_takes_its_template(tmp_path):
     assert written[written.index(EXPECTED[1]) - 1] == EXPECTED[0].replace("0.0966", "0.0967")
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace(COMMON_INDEX, ""), "cell_rise: no index_1 in the table or in its template delay_5x5"),
-    (lambda text: text.replace("0.0186, 0.0966, 0.3294", "0.0186, x, 0.3294", 4),
-     "cell_rise: index_1 is not a list of numbers"),
-    (lambda text: text.replace('"1.14, 1.141, 1.142, 1.143, 1.144" \\', '"1.14, 1.141, 1.142, 1.143, 1.144", '
-                                                                        '"1.15, 1.151, 1.152, 1.153, 1.154" \\', 1),
-     "REQ->PC cell_rise: values are 6 by 5, the indices 5 by 5"),
-    (lambda text: text.replace('"1.1, 1.101, 1.102', '"1.1, x, 1.102', 1),
-     "REQ->PC cell_rise: values are missing or not numbers"),
-])
-def test_missing_or_garbled_table_fails(tmp_path, change, message):
-    model, library = copy_case(tmp_path, library=change((CASES / "case.lib").read_text()))
-    with pytest.raises(verilog.ModelError, match=message):
+def test_garbled_table_fails_the_model_and_the_command(tmp_path):
+    text = (CASES / "case.lib").read_text().replace('"1.1, 1.101, 1.102', '"1.1, x, 1.102', 1)
+    model, library = copy_case(tmp_path, library=text)
+    with pytest.raises(LibertyError, match="REQ->PC cell_rise: values are missing or not numbers"):
+        verilog.rewrite(model, verilog.Library(library), "case_pc_1")
+    assert verilog.main(["--lib", str(library), "--out", str(tmp_path / "out"),
+                         "--cells", str(tmp_path / "cells")]) == 1
+    assert not (tmp_path / "out").exists()
+
+
+def test_table_without_any_index_fails(tmp_path):
+    model, library = copy_case(tmp_path, library=(CASES / "case.lib").read_text().replace(COMMON_INDEX, ""))
+    with pytest.raises(LibertyError, match="cell_rise: no index_1 in the table or in its template delay_5x5"):
         verilog.rewrite(model, verilog.Library(library), "case_pc_1")
 
 

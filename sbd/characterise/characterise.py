@@ -1,5 +1,6 @@
+import sys
 import time
-from collections import defaultdict
+from collections import Counter, defaultdict
 from pathlib import Path
 
 from . import cell as cells
@@ -7,7 +8,7 @@ from .config import cell_width, ROW_HEIGHT
 from .cell import CellError
 from .deck import LOADS, ArcDeck, LeakageDeck, MeasurementError, PinDeck, subckt_ports
 from .liberty import CellTables, write
-from .run import run_all
+from .run import RunError, run_all
 
 
 def state_code(cell, state, leave_out=None):
@@ -50,6 +51,39 @@ def plan(cell, corner, netlist):
     decks.append(LeakageDeck(cell, corner, netlist, ports, f"{base}/leakage",
                              f"cell {cell.name}, leakage, corner {corner.name}"))
     return decks
+
+
+def group(deck):
+    """The decks of one arc edge, of one input pin or of the leakage of a cell at a corner."""
+    if isinstance(deck, ArcDeck):
+        part = f"{deck.arc.name} {deck.edge}"
+    elif isinstance(deck, PinDeck):
+        part = f"pin {deck.pin}"
+    else:
+        part = "leakage"
+    return deck.corner.name, deck.cell.name, part
+
+
+class Progress:
+    """Prints the decks done and left at a corner whenever a group of its decks is complete."""
+
+    def __init__(self, decks, stream=None):
+        self.stream = stream
+        self.left = Counter(group(deck) for deck in decks)
+        self.total = Counter(deck.corner.name for deck in decks)
+        self.done = Counter()
+
+    def __call__(self, outcome):
+        key = group(outcome.deck)
+        if self.left[key] < 1:
+            raise RunError(f"{outcome.deck.label}: finished, but no deck of its group was left to run")
+        self.left[key] -= 1
+        corner = key[0]
+        self.done[corner] += 1
+        if self.left[key] == 0:
+            done, total = self.done[corner], self.total[corner]
+            print(f"{corner}: {done} of {total} decks done, {total - done} left", file=self.stream or sys.stdout,
+                  flush=True)
 
 
 def slowest(candidates):
@@ -155,7 +189,7 @@ def characterise(config, out, work, cell_names, corners, jobs, root="."):
             decks += plan(cell, corner, config.netlist(cell.name))
 
     start = time.monotonic()
-    outcomes = run_all(decks, root / work, jobs)
+    outcomes = run_all(decks, root / work, jobs, Progress(decks))
     elapsed = time.monotonic() - start
 
     statistics = {}

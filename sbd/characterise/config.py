@@ -31,16 +31,14 @@ class Config:
     def __init__(self, path, root="."):
         self.root = Path(root)
         self.path = Path(path)
-        self.corners = []
         self.library = {}
         self.cell_entries = {}
         self.variables = {}
+        self.corner_keys = {}  # corner: {key: (value, file)}, merged over every file
         self._load(self.path, set())
-        if not self.corners:
+        if not self.corner_keys:
             raise ConfigError(f"{path}: no [[corner]] tables")
-        names = [corner.name for corner in self.corners]
-        if len(set(names)) != len(names):
-            raise ConfigError(f"{path}: corner names repeat: {names}")
+        self.corners = [self._corner(name, keys) for name, keys in self.corner_keys.items()]
 
     def _load(self, path, seen):
         if path in seen:
@@ -55,14 +53,34 @@ class Config:
             self.library.setdefault(key, value)
         for entry in table.get("cell", []):
             self.cell_entries[entry.get("name")] = entry
+        named = set()
         for entry in table.get("corner", []):
-            self.corners.append(self._corner(entry, path))
+            name = entry.get("name")
+            if not isinstance(name, str):
+                raise ConfigError(f"{path}: a [[corner]] table has no name")
+            if name in named:
+                raise ConfigError(f"{path}: corner {name} is given twice in this file")
+            named.add(name)
+            self._merge(name, entry, path)
 
-    def _corner(self, entry, path):
-        where = f"{path}: corner {entry.get('name', '?')}"
+    def _merge(self, name, entry, path):
+        """Adds one [[corner]] table to the keys of its corner. A key given again must keep its value."""
+        keys = self.corner_keys.setdefault(name, {})
+        for key, value in entry.items():
+            if key == "lib" and isinstance(value, str):
+                value = [value]
+            if key in keys and (keys[key][0] != value or isinstance(keys[key][0], bool) != isinstance(value, bool)):
+                raise ConfigError(f"corner {name}: '{key}' is {keys[key][0]!r} in {keys[key][1]} "
+                                  f"and {value!r} in {path}")
+            keys.setdefault(key, (value, path))
+
+    def _corner(self, name, keys):
+        files = list(dict.fromkeys(str(path) for _, path in keys.values()))
+        where = f"{' and '.join(files)}: corner {name}"
         for key in ("name", "process", "vdd", "temp", "lib"):
-            if key not in entry:
+            if key not in keys:
                 raise ConfigError(f"{where}: '{key}' is missing")
+        entry = {key: value for key, (value, _) in keys.items()}
         if entry["process"] not in PROCESSES:
             raise ConfigError(f"{where}: process '{entry['process']}' is not one of {PROCESSES}")
         for key in ("vdd", "temp"):
@@ -71,11 +89,10 @@ class Config:
         if entry["vdd"] <= 0:
             raise ConfigError(f"{where}: vdd must be positive")
         libs = entry["lib"]
-        libs = [libs] if isinstance(libs, str) else libs
-        if len(libs) != 1 or not isinstance(libs[0], str) or any(mark in libs[0] for mark in "*?["):
+        if not isinstance(libs, list) or len(libs) != 1 or not isinstance(libs[0], str) \
+                or any(mark in libs[0] for mark in "*?["):
             raise ConfigError(f"{where}: 'lib' must name exactly one file, with no wildcard")
-        return Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                      self.expand(libs[0]))
+        return Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]), self.expand(libs[0]))
 
     def expand(self, text):
         def value(match):

@@ -68,22 +68,30 @@ def run_deck(deck, work, init):
     return Outcome(deck, deck.results(values), wall, cpu)
 
 
-def run_all(decks, work, jobs):
-    """Runs every deck, as many at a time as jobs, and stops at the first failure."""
+def run_all(decks, work, jobs, finished=None):
+    """Runs every deck, as many at a time as jobs, and stops at the first failure.
+
+    finished, if given, is called with each outcome as its deck completes.
+    """
     init = spiceinit()
     outcomes = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         pending = {pool.submit(run_deck, deck, work, init): deck for deck in decks}
-        while pending:
-            done, _ = wait(pending, return_when=FIRST_EXCEPTION)
-            for future in done:
-                deck = pending.pop(future)
-                error = future.exception()
-                if error is not None:
-                    for other in pending:
-                        other.cancel()
+        try:
+            while pending:
+                done, _ = wait(pending, return_when=FIRST_EXCEPTION)
+                for future in done:
+                    deck = pending.pop(future)
+                    error = future.exception()
                     if isinstance(error, (MeasurementError, RunError)):
                         raise error
-                    raise RunError(f"{deck.label}: {error}") from error
-                outcomes.append(future.result())
+                    if error is not None:
+                        raise RunError(f"{deck.label}: {error}") from error
+                    outcomes.append(future.result())
+                    if finished is not None:
+                        finished(outcomes[-1])
+        finally:
+            # decks not yet started are dropped, so that a failure does not wait for the whole run
+            for other in pending:
+                other.cancel()
     return outcomes

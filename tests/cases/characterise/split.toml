@@ -1,0 +1,13 @@
+include = "tests/cases/characterise/split_limits.toml"
+
+[library]
+cells = ["case_inv_1"]
+
+[[corner]]
+name = "tt"
+process = "tt"
+lib = ["build/lib/case_tt_1p20V_25C.lib"]
+
+[[corner]]
+name = "ss"
+lib = "build/lib/case_ss_1p08V_125C.lib"

@@ -1,0 +1,3 @@
+.SUBCKT probe A Y VDD VSS
+*.PININFO A:I VDD:B VSS:B
+.ENDS
