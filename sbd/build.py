@@ -26,6 +26,10 @@ def draw(name, entry, rules):
     cell = module["draw"](rules=rules, **options)
     if cell.name != name:
         raise SystemExit(f"{entry['script']} drew {cell.name}, not {name}")
+    try:
+        cell.check_metal2()
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
     return cell
 
 

@@ -82,19 +82,38 @@ class Cell:
     def write(self, path):
         self.layout.write(str(path))
 
+    def check_metal2(self):
+        """Metal2 is the router's. Only a pin shape, such as the tunable buffer's VREF, may use it."""
+        metal = db.Region(self.top.shapes(self.layer["Metal2"])).merged()
+        pins = db.Region(self.top.shapes(self.layer["Metal2.pin"])).merged()
+        stray = metal - pins
+        if not stray.is_empty():
+            box = stray.bbox()
+            raise ValueError(f"{self.name}: Metal2 outside a pin at ({box.left * DBU:.3f}, {box.bottom * DBU:.3f}) "
+                             f"to ({box.right * DBU:.3f}, {box.top * DBU:.3f}); cells are wired in Metal1 and poly")
+
 
 class Column:
-    def __init__(self, kind, nmos=None, pmos=None, net=None, widths=(0.0, 0.0)):
+    def __init__(self, kind, nmos=None, pmos=None, net=None, widths=(0.0, 0.0), place=("centre", "centre"),
+                 counts=(None, None)):
         self.kind = kind
         self.nmos = nmos
         self.pmos = pmos
         self.net = net
         self.widths = widths
+        self.place = place
+        self.counts = counts
         self.x = None
+        self.nmos_strap = None
+        self.pmos_strap = None
+
+    @property
+    def contacted(self):
+        return self.nmos is not None or self.pmos is not None
 
 
 class Row:
-    """Gate and diffusion columns of the NMOS and PMOS rows, wired on three tracks."""
+    """Gate and diffusion columns of the NMOS and PMOS rows. Gates of one column are common to both rows."""
 
     def __init__(self, cell):
         self.cell = cell
@@ -113,39 +132,41 @@ class Row:
             r.psd_top - r.psd_enclosure_pgate,
         ))
 
-        # wiring tracks on the routing grid, clear of both rows
-        self.via_pad = r.via1_size + 2 * r.via1_metal1_enclosure
-        clearance = max(
-            r.poly_contact_to_activ + r.contact_size / 2,
-            r.metal1_contact_endcap - r.contact_activ_enclosure + r.metal1_space + self.via_pad / 2,
-        )
-        lowest = self.nmos_bottom + r.nmos_max_width + clearance
-        highest = self.pmos_top - r.pmos_max_width - clearance
-        pitch = r.track_pitch_y
-        first = math.ceil(round(lowest / pitch, 6))
-        last = math.floor(round(highest / pitch, 6))
-        if last - first < 2:
-            raise ValueError("fewer than three wiring tracks between the device rows")
-        self.tracks = {"L": first * pitch, "M": (first + 1) * pitch, "H": last * pitch}
-
         # column pitches
-        self.diff_to_gate = r.snap_up(max(
-            r.gate_length / 2 + r.contact_to_gate + r.contact_size / 2,
-            self.via_pad / 2 + r.metal1_space + r.metal1_width / 2,
-        ))
-        self.diff_to_diff = r.snap_up(max(
-            r.contact_size + 2 * r.contact_activ_enclosure + r.activ_space,
-            self.via_pad + r.metal1_space,
-        ))
+        self.overhang = r.contact_size / 2 + r.contact_activ_enclosure
+        self.contact_step = r.snap_up(r.gate_length / 2 + r.contact_to_gate + r.contact_size / 2)
+        self.shared_step = r.snap_up((r.gate_length + r.gate_space) / 2)
+        self.break_step = r.snap_up(2 * self.overhang + r.activ_space)
         self.edge = r.snap_up(max(
-            r.contact_size / 2 + r.contact_activ_enclosure + r.activ_space / 2,
-            r.contact_size / 2 + r.contact_activ_enclosure + r.psd_enclosure_pactiv - r.psd_overhang,
-            self.via_pad / 2 + r.metal1_space / 2,
+            self.overhang + r.activ_space / 2,
+            self.overhang + r.psd_enclosure_pactiv - r.psd_overhang,
+            r.metal1_width / 2 + r.metal1_space / 2,
         ))
+
+        # pads and pins
+        self.poly_pad = r.contact_size + 2 * r.contact_poly_enclosure
+        self.contact_pad = r.contact_size + 2 * r.metal1_contact_endcap
+        self.pin_width = r.via1_size + 2 * r.via1_metal1_enclosure
+        self.pin_end = r.via1_size / 2 + r.via1_metal1_endcap
+        # a poly contact moved this far off its gate clears a strap on the diffusion column beside it
+        self.clear_offset = r.snap_up(r.metal1_width + r.metal1_space - self.contact_step)
+        # and no farther, or its pad comes within Gat.b of the next gate
+        self.reach_offset = r.snap(2 * self.contact_step - self.poly_pad / 2 - r.gate_space - r.gate_length / 2)
+        # a pin bar this far off its gate clears a strap on the diffusion column beside it
+        self.pin_offset = r.snap_up(r.metal1_width / 2 + r.metal1_space + self.pin_width / 2 - self.contact_step)
+
+    def track(self, index):
+        """Height of a horizontal routing track, counted from the bottom edge."""
+        return index * self.rules.track_pitch_y
 
     # COLUMNS
-    def diff(self, nmos, pmos):
-        column = Column("diff", nmos=nmos, pmos=pmos)
+    def diff(self, nmos, pmos, nmos_place="centre", pmos_place="centre", nmos_contacts=None, pmos_contacts=None):
+        """A diffusion column. A side whose net is None is left without contacts, as inside a series stack."""
+        for place in (nmos_place, pmos_place):
+            if place not in ("low", "centre", "high"):
+                raise ValueError(f"contact place '{place}' is not low, centre or high")
+        column = Column("diff", nmos=nmos, pmos=pmos, place=(nmos_place, pmos_place),
+                        counts=(nmos_contacts, pmos_contacts))
         self.columns.append(column)
         return column
 
@@ -159,70 +180,151 @@ class Row:
         return column
 
     def gap(self):
+        """A break in both diffusions."""
         self.columns.append(Column("gap"))
 
-    def place(self, start=None, align=()):
-        """Give every column its x. Columns in align are pushed right onto the vertical track grid."""
-        x = self.edge if start is None else start
-        previous = None
-        for column in self.columns:
-            if column.kind == "gap":
-                previous = column
-                continue
-            if previous is not None:
-                if previous.kind == "gap":
-                    x += self.diff_to_diff
-                else:
-                    x += self.diff_to_gate
-            if column in align:
-                pitch = self.rules.track_pitch_x
-                x = math.ceil(round(x / pitch, 6)) * pitch
-            column.x = round(x, 4)
-            previous = column
-        last = [c for c in self.columns if c.kind != "gap"][-1]
-        return last.x + self.edge
+    def space(self):
+        """A place where place() may widen the row to bring a later column onto the track grid."""
+        self.columns.append(Column("space"))
+
+    def _step(self, previous, column, broken):
+        if broken:
+            if previous.kind != "diff" or column.kind != "diff":
+                raise ValueError("a diffusion break needs a diffusion column on each side")
+            return self.break_step
+        if previous.kind == column.kind:
+            raise ValueError(f"two {column.kind} columns side by side")
+        diffusion = previous if previous.kind == "diff" else column
+        return self.contact_step if diffusion.contacted else self.shared_step
+
+    def place(self, align=None):
+        """Give every column its x and return the right edge of the last one.
+
+        align maps a column to an offset: the column is moved right until its x plus the offset lies on
+        the vertical track grid. The move is taken up by the nearest space() or gap() before it, or by
+        the left edge, so that a diffusion is never stretched where no room was asked for.
+        """
+        align = align or {}
+        pitch = self.rules.track_pitch_x
+        extra = {}
+        while True:
+            slack = 0.0
+            x = self.edge + extra.get(None, 0.0)
+            previous, broken, flexible = None, False, None
+            for column in self.columns:
+                if column.kind in ("gap", "space"):
+                    if column.kind == "gap":
+                        broken = True
+                    flexible = column
+                    x += extra.get(column, 0.0)
+                    continue
+                if previous is not None:
+                    x += self._step(previous, column, broken)
+                column.x = round(x, 4)
+                if column in align:
+                    target = math.ceil(round((x + align[column]) / pitch, 6)) * pitch - align[column]
+                    if target - x > 1e-6:
+                        extra[flexible] = round(extra.get(flexible, 0.0) + target - x, 4)
+                        slack = 1.0
+                        break
+                previous, broken = column, False
+            if not slack:
+                break
+        if previous is None:
+            raise ValueError("a row with no columns")
+        if previous.kind != "diff" or self.columns[0].kind != "diff":
+            raise ValueError("a row must start and end with a diffusion column")
+        return previous.x + self.edge
+
+    def sites(self, right):
+        return int(math.ceil(round(right / self.rules.site_width, 6)))
+
+    # DEVICES
+    def placed(self):
+        return [column for column in self.columns if column.kind in ("diff", "gate")]
 
     def draw_devices(self):
         cell, r = self.cell, self.rules
-        placed = [c for c in self.columns]
-        overhang = r.contact_size / 2 + r.contact_activ_enclosure
+        placed = self.placed()
+        self.nmos_reach = max([c.widths[0] for c in placed if c.kind == "gate"] + [0.0])
 
         for index, column in enumerate(placed):
             if column.kind != "gate":
                 continue
-            left, right = placed[index - 1], placed[index + 1]
-            if left.kind != "diff" or right.kind != "diff":
+            if index == 0 or index == len(placed) - 1:
                 raise ValueError(f"gate {column.net} needs a diffusion column on each side")
+            left, right = placed[index - 1], placed[index + 1]
             nmos_width, pmos_width = column.widths
-            if nmos_width:
-                cell.box("Activ", left.x - overhang, self.nmos_bottom, right.x + overhang, self.nmos_bottom + nmos_width)
-            if pmos_width:
-                cell.box("Activ", left.x - overhang, self.pmos_top - pmos_width, right.x + overhang, self.pmos_top)
-            cell.box("GatPoly", column.x - r.gate_length / 2, self.nmos_bottom - r.gate_endcap,
-                     column.x + r.gate_length / 2, self.pmos_top + r.gate_endcap)
+            for side, width in enumerate(column.widths):
+                if not width:
+                    continue
+                x0 = self._end(left, -1, width, placed[index - 2] if index >= 2 else None, side)
+                x1 = self._end(right, 1, width, placed[index + 2] if index + 2 < len(placed) else None, side)
+                if side == 0:
+                    cell.box("Activ", x0, self.nmos_bottom, x1, self.nmos_bottom + width)
+                else:
+                    cell.box("Activ", x0, self.pmos_top - width, x1, self.pmos_top)
+            # A gate with no NMOS stops short of the NMOS row.
+            bottom = self.nmos_bottom - r.gate_endcap if nmos_width else \
+                self.nmos_bottom + self.nmos_reach + r.gate_to_activ
+            top = self.pmos_top + r.gate_endcap if pmos_width else \
+                self.pmos_top - self._pmos_reach(placed) - r.gate_to_activ
+            cell.box("GatPoly", column.x - r.gate_length / 2, bottom, column.x + r.gate_length / 2, top)
 
         for index, column in enumerate(placed):
             if column.kind != "diff":
                 continue
-            neighbours = [c for c in placed[max(index - 1, 0):index + 2] if c.kind == "gate"]
-            if not neighbours:
+            gates = [c for c in placed[max(index - 1, 0):index + 2] if c.kind == "gate"]
+            if not gates:
                 raise ValueError("a diffusion column with no gate beside it")
-            column.nmos_strap = self._contacts(column, column.nmos, _narrowest(neighbours, 0), "nmos")
-            column.pmos_strap = self._contacts(column, column.pmos, _narrowest(neighbours, 1), "pmos")
+            for side, net in ((0, column.nmos), (1, column.pmos)):
+                widths = [gate.widths[side] for gate in gates if gate.widths[side]]
+                if net is None:
+                    if len(widths) == 1:
+                        raise ValueError(f"an end of the {('NMOS', 'PMOS')[side]} diffusion at x = {column.x} "
+                                         "has no contact")
+                    continue
+                if not widths:
+                    raise ValueError(f"contacts for {net} on a column with no device beside it")
+                strap = self._contacts(column, side, min(widths))
+                if side == 0:
+                    column.nmos_strap = strap
+                else:
+                    column.pmos_strap = strap
 
-    def _contacts(self, column, net, width, side):
-        if net is None:
-            return None
-        if not width:
-            raise ValueError(f"contacts for {net} on a {side} column with no device beside it")
+    def _end(self, column, direction, width, beyond, side):
+        """Edge of a device's diffusion at a neighbouring column: past the contacts, or at a shared middle.
+
+        Where the device beyond the column is narrower, the step in the diffusion is kept Gat.d clear of
+        that device's gate. The contacts lie within the narrower device, which still encloses them.
+        """
+        if not column.contacted:
+            return column.x
+        reach = self.overhang
+        if beyond is not None and beyond.kind == "gate" and 0 < beyond.widths[side] < width:
+            r = self.rules
+            reach = min(reach, self.contact_step - r.gate_length / 2 - r.gate_to_activ)
+        return column.x + direction * reach
+
+    def _pmos_reach(self, placed):
+        return max([c.widths[1] for c in placed if c.kind == "gate"] + [0.0])
+
+    def _contacts(self, column, side, width):
         r = self.rules
         pitch = r.contact_size + r.contact_space
-        count = max(1, int((width - 2 * r.contact_activ_enclosure + r.contact_space) / pitch + 1e-9))
+        fits = max(1, int((width - 2 * r.contact_activ_enclosure + r.contact_space) / pitch + 1e-9))
+        count = column.counts[side] or fits
+        if count > fits:
+            raise ValueError(f"{count} contacts do not fit a {width} um device at x = {column.x}")
         span = count * r.contact_size + (count - 1) * r.contact_space
-        if side == "nmos":
-            bottom = self.nmos_bottom + (width - span) / 2
+        low = self.nmos_bottom if side == 0 else self.pmos_top - width
+        place = column.place[side]
+        if place == "low":
+            bottom = low + r.contact_activ_enclosure
+        elif place == "high":
+            bottom = low + width - r.contact_activ_enclosure - span
         else:
-            bottom = self.pmos_top - width + (width - span) / 2
+            bottom = low + (width - span) / 2
         bottom = r.snap(bottom)
         for k in range(count):
             y = bottom + k * pitch
@@ -232,95 +334,70 @@ class Row:
         return strap
 
     # WIRING
-    def y(self, track):
-        return self.tracks[track] if isinstance(track, str) else track
-
-    def strap(self, column, side, to):
-        """Run a diffusion column's Metal1 from its contacts to a track or to its rail."""
+    def strap(self, column, side, to, width=None):
+        """Run a diffusion column's Metal1 from its contacts to the far side of a wire at height to, or to its rail."""
         r = self.rules
-        half = r.metal1_width / 2
+        half = (width or r.metal1_width) / 2
+        wire = r.metal1_width / 2
         if side == "nmos":
             low, high = column.nmos_strap
-            target = 0.0 if to == "rail" else self.y(to) + half
+            target = 0.0 if to == "rail" else to - wire
         else:
             low, high = column.pmos_strap
-            target = r.row_height if to == "rail" else self.y(to) - half
+            target = r.row_height if to == "rail" else to + wire
         self.cell.box("Metal1", column.x - half, min(low, target), column.x + half, max(high, target))
 
-    def vertical(self, column, low, high, width=None):
-        """Metal1 along a column. A track name reaches over the track's wire, a number is an exact end."""
+    def join(self, column, width=None):
+        """One strap from the NMOS contacts to the PMOS contacts of a column."""
         half = (width or self.rules.metal1_width) / 2
-        wire = self.rules.metal1_width / 2
-        bottom = self.tracks[low] - wire if isinstance(low, str) else low
-        top = self.tracks[high] + wire if isinstance(high, str) else high
-        self.cell.box("Metal1", column.x - half, bottom, column.x + half, top)
+        self.cell.box("Metal1", column.x - half, column.nmos_strap[0], column.x + half, column.pmos_strap[1])
 
-    def wire(self, track, first, last):
-        """Metal1 along a track between two columns."""
-        r = self.rules
-        y = self.y(track)
-        x0, x1 = sorted((first.x, last.x))
-        self.cell.box("Metal1", x0 - r.metal1_width / 2, y - r.metal1_width / 2,
-                      x1 + r.metal1_width / 2, y + r.metal1_width / 2)
+    def vertical(self, x, low, high):
+        """Metal1 at x between two wire heights, reaching over both wires."""
+        x = x.x if isinstance(x, Column) else x
+        half = self.rules.metal1_width / 2
+        self.cell.box("Metal1", x - half, low - half, x + half, high + half)
 
-    def poly_contact(self, column, track, at=None):
-        """Contact on a gate at a track. With at, the contact sits over another column and poly runs to it."""
+    def wire(self, y, first, last):
+        """Metal1 along height y between two columns or two x values."""
+        half = self.rules.metal1_width / 2
+        x0, x1 = sorted(item.x if isinstance(item, Column) else item for item in (first, last))
+        self.cell.box("Metal1", x0 - half, y - half, x1 + half, y + half)
+
+    def poly_contact(self, gate, y, offset=0.0):
+        """Contact on a gate at height y, its pad moved along the row by offset. Returns the contact's x."""
         r = self.rules
-        y = self.y(track)
-        x = column.x if at is None else at.x
-        pad = r.contact_size + 2 * r.contact_poly_enclosure
-        self.cell.centred("GatPoly", x, y, pad, pad)
-        if at is not None:
-            self.cell.box("GatPoly", min(x, column.x) - r.gate_length / 2, y - r.gate_length / 2,
-                          max(x, column.x) + r.gate_length / 2, y + r.gate_length / 2)
+        if abs(offset) > self.reach_offset + 1e-9:
+            raise ValueError(f"{gate.net}: a poly contact {offset} um off its gate reaches the next gate")
+        x = gate.x + offset
+        self.cell.centred("GatPoly", x, y, self.poly_pad, self.poly_pad)
+        self.cell.box("GatPoly", min(x, gate.x) - r.gate_length / 2, y - r.gate_length / 2,
+                      max(x, gate.x) + r.gate_length / 2, y + r.gate_length / 2)
         self.cell.centred("Cont", x, y, r.contact_size, r.contact_size)
-        self.cell.centred("Metal1", x, y, r.metal1_width, r.contact_size + 2 * r.metal1_contact_endcap)
+        self.cell.centred("Metal1", x, y, r.metal1_width, self.contact_pad)
+        return x
 
-    def poly_bridge(self, first, last, track):
+    def poly_bridge(self, first, last, y):
         """Poly between two gates, under whatever Metal1 crosses there."""
         r = self.rules
-        y = self.y(track)
         self.cell.box("GatPoly", first.x - r.gate_length / 2, y - r.gate_length / 2,
                       last.x + r.gate_length / 2, y + r.gate_length / 2)
 
-    def via(self, column, track):
-        r = self.rules
-        y = self.y(track)
-        self.cell.centred("Via1", column.x, y, r.via1_size, r.via1_size)
-        self.cell.centred("Metal1", column.x, y, self.via_pad, r.via1_size + 2 * r.via1_metal1_endcap)
+    def pin_bar(self, net, x, low, high):
+        """A vertical Metal1 pin at x that holds a via landing at the track heights low and high."""
+        half = self.pin_width / 2
+        self.cell.pin(net, x - half, low - self.pin_end, x + half, high + self.pin_end)
 
-    def landing(self, column, track, toward):
-        """Via pad stretched toward 'up' or 'down' until it alone meets the Metal1 area rule."""
-        r = self.rules
-        y = self.y(track)
-        end = r.via1_size / 2 + r.via1_metal1_endcap
-        length = r.snap_up(max(2 * end, r.metal1_area / self.via_pad))
-        low = y - end if toward == "up" else y + end - length
-        self.cell.box("Metal1", column.x - self.via_pad / 2, low, column.x + self.via_pad / 2, low + length)
+    def pin_strap(self, net, column):
+        """A column's whole strap, from its NMOS to its PMOS contacts, as a pin wide enough for landings."""
+        half = self.pin_width / 2
+        self.cell.pin(net, column.x - half, column.nmos_strap[0], column.x + half, column.pmos_strap[1])
 
-    def metal2(self, track, first, last, pin=None):
-        """Metal2 along a track between two columns; with pin, it is also a pin shape of that net."""
-        r = self.rules
-        y = self.y(track)
-        x0, x1 = sorted((first.x, last.x))
-        end = r.via1_size / 2 + r.metal2_via_endcap
-        box = (x0 - end, y - r.metal2_width / 2, x1 + end, y + r.metal2_width / 2)
-        if pin:
-            self.cell.pin(pin, *box, metal="Metal2")
-        else:
-            self.cell.box("Metal2", *box)
-
-    def pin_bar(self, net, column, low, high):
-        """A pin on a column, wide enough for a via landing at each track it spans."""
-        r = self.rules
-        half = self.via_pad / 2
-        extra = r.via1_size / 2 + r.via1_metal1_endcap
-        self.cell.pin(net, column.x - half, self.y(low) - extra, column.x + half, self.y(high) + extra)
-
-
-def _narrowest(gates, side):
-    widths = [gate.widths[side] for gate in gates if gate.widths[side]]
-    return min(widths) if widths else 0.0
+    def pin_bus(self, net, y, first, last):
+        """A horizontal Metal1 pin along height y, one via landing high."""
+        half = self.pin_width / 2
+        x0, x1 = sorted(item.x if isinstance(item, Column) else item for item in (first, last))
+        self.cell.pin(net, x0 - self.pin_end, y - half, x1 + self.pin_end, y + half)
 
 
 def _dbu(value):

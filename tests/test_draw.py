@@ -1,22 +1,94 @@
 import pytest
 
 from sbd import rules as rule_table
+from sbd.build import draw, library
+from sbd.draw import Cell, Row
+
+CELL_SCRIPT = '''
 from sbd.draw import Cell, Row
 
 
-def new_row():
-    return Row(Cell("probe", rule_table.load()))
+def draw(rules=None):
+    cell = Cell("probe_metal2", rules)
+    row = Row(cell)
+    row.diff("VSS", "VDD")
+    row.gate("A", 0.5, 0.5)
+    row.diff("Y", "Y")
+    cell.frame(row.sites(row.place()))
+    row.draw_devices()
+    cell.box("Metal2", 0.2, 1.5, 0.8, 1.7)
+    return cell
+'''
 
 
-def test_tracks_sit_on_the_routing_grid_between_the_rows():
+def new_row(rules=None):
+    return Row(Cell("probe", rules or rule_table.load()))
+
+
+def stack(rules=None, nets=("A", "B", "C")):
+    row = new_row(rules)
+    row.diff("VSS", None)
+    gates = []
+    for index, net in enumerate(nets):
+        gates.append(row.gate(net, 0.5, 0.0))
+        if index < len(nets) - 1:
+            row.diff(None, None)
+    row.diff("Y", None)
+    row.place()
+    return row, gates
+
+
+# PITCHES
+def test_series_gates_sit_at_the_uncontacted_pitch():
+    row, gates = stack()
+    r = row.rules
+    pitch = r.gate_length + r.gate_space
+    assert gates[1].x - gates[0].x == pytest.approx(pitch)
+    assert gates[2].x - gates[1].x == pytest.approx(pitch)
+
+
+def test_gate_space_moves_the_series_gates(tmp_path):
+    from tests.test_rules import edited_table
+    before = stack()[1]
+    after = stack(edited_table(tmp_path, "gate_space", 0.20))[1]
+    assert (after[2].x - after[0].x) - (before[2].x - before[0].x) == pytest.approx(2 * 0.02)
+
+
+def test_a_contact_between_gates_opens_the_pitch():
     row = new_row()
-    pitch = row.rules.track_pitch_y
-    for y in row.tracks.values():
-        assert abs(y / pitch - round(y / pitch)) < 1e-9
-    assert row.nmos_bottom + row.rules.nmos_max_width < row.tracks["L"] < row.tracks["M"] < row.tracks["H"]
-    assert row.tracks["H"] < row.pmos_top - row.rules.pmos_max_width
+    row.diff("VSS", "VDD")
+    first = row.gate("A", 0.5, 0.5)
+    row.diff("Y", None)
+    second = row.gate("B", 0.5, 0.5)
+    row.diff(None, "Y")
+    row.place()
+    r = row.rules
+    assert second.x - first.x == pytest.approx(r.gate_length + 2 * r.contact_to_gate + r.contact_size)
 
 
+def test_a_series_stack_draws_one_diffusion_with_contacts_at_its_ends_only():
+    import klayout.db as db
+    row, gates = stack()
+    row.cell.frame(row.sites(row.place()))
+    row.draw_devices()
+    active = db.Region(row.cell.top.shapes(row.cell.layer["Activ"])).merged()
+    inside = active & db.Region(db.Box(1, 300, row.cell.width * 1000 - 1, 3480))
+    assert inside.count() == 1
+    contacts = db.Region(row.cell.top.shapes(row.cell.layer["Cont"])) & inside
+    assert contacts.count() == 2
+
+
+def test_an_uncontacted_diffusion_end_fails():
+    row = new_row()
+    row.diff(None, "VDD")
+    row.gate("A", 0.5, 0.5)
+    row.diff("Y", "Y")
+    row.place()
+    with pytest.raises(ValueError, match="has no contact"):
+        row.draw_devices()
+
+
+# WIDTHS
 def test_width_at_the_row_limit_is_taken_and_one_step_over_fails():
     row = new_row()
     limit = row.rules.nmos_max_width
@@ -27,29 +99,93 @@ def test_width_at_the_row_limit_is_taken_and_one_step_over_fails():
         row.gate("G", 0.5, row.rules.pmos_max_width + row.rules.grid)
 
 
-def test_rows_too_wide_for_three_tracks_fail(tmp_path):
-    text = rule_table.DEFAULT_PATH.read_text().replace(
-        '[frame.nmos_max_width]\nvalue = 0.50', '[frame.nmos_max_width]\nvalue = 0.95')
-    path = tmp_path / "rules.toml"
-    path.write_text(text)
-    with pytest.raises(ValueError, match="three wiring tracks"):
-        Row(Cell("probe", rule_table.load(path)))
+def test_row_limits_are_those_of_the_kit_one_x_cells():
+    rules = rule_table.load()
+    assert rules.nmos_max_width == pytest.approx(0.74)
+    assert rules.pmos_max_width == pytest.approx(1.12)
 
 
+# COLUMN ORDER
 def test_gate_without_diffusion_on_both_sides_fails():
     row = new_row()
     row.diff("A", "A")
     row.gate("G", 0.4, 0.6)
-    row.place()
-    with pytest.raises(IndexError):
-        row.draw_devices()
+    with pytest.raises(ValueError, match="start and end with a diffusion"):
+        row.place()
 
 
+def test_two_gates_side_by_side_fail():
+    row = new_row()
+    row.diff("A", "A")
+    row.gate("G", 0.4, 0.6)
+    row.gate("H", 0.4, 0.6)
+    row.diff("B", "B")
+    with pytest.raises(ValueError, match="two gate columns"):
+        row.place()
+
+
+# TRACK GRID
 def test_aligned_column_lands_on_the_vertical_track_grid():
     row = new_row()
     row.diff("A", "A")
     gate = row.gate("G", 0.4, 0.6)
     row.diff("B", "B")
-    row.place(align=(gate,))
+    row.place(align={gate: 0.11})
     pitch = row.rules.track_pitch_x
-    assert abs(gate.x / pitch - round(gate.x / pitch)) < 1e-9
+    assert (gate.x + 0.11) / pitch == pytest.approx(round((gate.x + 0.11) / pitch))
+
+
+def test_alignment_is_taken_up_at_the_gap_not_inside_a_diffusion():
+    row = new_row()
+    first = row.diff("A", "A")
+    gate = row.gate("G", 0.4, 0.6)
+    second = row.diff("B", "B")
+    row.gap()
+    third = row.diff("C", "C")
+    other = row.gate("H", 0.4, 0.6)
+    fourth = row.diff("D", "D")
+    row.place(align={fourth: 0.0})
+    assert second.x - first.x == pytest.approx(2 * row.contact_step)
+    assert fourth.x - third.x == pytest.approx(2 * row.contact_step)
+    assert third.x - second.x > row.break_step
+    assert fourth.x / row.rules.track_pitch_x == pytest.approx(round(fourth.x / row.rules.track_pitch_x))
+
+
+# POLY CONTACTS
+def test_a_poly_contact_one_step_past_its_reach_fails():
+    row = new_row()
+    row.diff("A", "A")
+    gate = row.gate("G", 0.4, 0.6)
+    row.diff("B", "B")
+    row.place()
+    row.poly_contact(gate, 1.68, row.reach_offset)
+    with pytest.raises(ValueError, match="reaches the next gate"):
+        row.poly_contact(gate, 1.68, row.reach_offset + row.rules.grid)
+    with pytest.raises(ValueError, match="reaches the next gate"):
+        row.poly_contact(gate, 1.68, -row.reach_offset - row.rules.grid)
+
+
+# METAL2
+def test_a_cell_with_metal2_outside_a_pin_fails_and_is_named(tmp_path):
+    script = tmp_path / "layout.py"
+    script.write_text(CELL_SCRIPT)
+    with pytest.raises(SystemExit, match="probe_metal2: Metal2 outside a pin"):
+        draw("probe_metal2", {"script": str(script)}, rule_table.load())
+
+
+def test_a_metal2_pin_is_allowed(tmp_path):
+    script = tmp_path / "layout.py"
+    script.write_text(CELL_SCRIPT.replace('cell.box("Metal2", 0.2, 1.5, 0.8, 1.7)',
+                                          'cell.pin("VREF", 0.2, 1.5, 0.8, 1.7, metal="Metal2")'))
+    assert draw("probe_metal2", {"script": str(script)}, rule_table.load()).name == "probe_metal2"
+
+
+@pytest.mark.parametrize("name", list(library()))
+def test_no_library_cell_draws_metal2(name):
+    cell = draw(name, library()[name], rule_table.load())
+    assert db_region(cell, "Metal2").is_empty()
+
+
+def db_region(cell, key):
+    import klayout.db as db
+    return db.Region(cell.top.shapes(cell.layer[key]))

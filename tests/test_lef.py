@@ -146,3 +146,24 @@ def test_metal2_of_another_pin_takes_a_landing_away():
     counts = landing_counts("neighbour.lef")
     assert counts["TWO"] == 1
     assert counts["NEIGHBOUR"] == 1
+
+
+# METAL2 IS THE ROUTER'S
+def metal2_users(text):
+    found = []
+    for macro, parts in lef.read_macros(text).items():
+        for pin, layers in list(parts["pins"].items()) + [("OBS", parts["obs"])]:
+            if "Metal2" in layers or "Via1" in layers:
+                found.append(f"{macro}/{pin}")
+    return found
+
+
+def test_committed_lef_has_no_metal2():
+    files = sorted((ROOT / "lef").glob("*.lef"))
+    assert files, "no committed LEF"
+    for path in files:
+        assert metal2_users(path.read_text()) == [], path.name
+
+
+def test_metal2_in_a_lef_is_found():
+    assert metal2_users((CASES / "neighbour.lef").read_text())

@@ -116,7 +116,7 @@ def test_nwell_overhang_moves_the_well_edges(tmp_path):
     assert after.right - before.right == 60
 
 
-def test_metal1_width_moves_the_gate_columns(tmp_path):
+def test_contact_to_gate_moves_the_gate_columns(tmp_path):
     from sbd.draw import Cell, Row
 
     def gate_x(rules):
@@ -127,4 +127,4 @@ def test_metal1_width_moves_the_gate_columns(tmp_path):
         row.place()
         return gate.x
 
-    assert gate_x(edited_table(tmp_path, "metal1_width", 0.17)) - gate_x(rule_table.load()) == pytest.approx(0.005)
+    assert gate_x(edited_table(tmp_path, "contact_to_gate", 0.12)) - gate_x(rule_table.load()) == pytest.approx(0.01)
