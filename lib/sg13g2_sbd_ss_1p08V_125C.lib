@@ -41,42 +41,42 @@ library (sg13g2_sbd_ss_1p08V_125C) {
     index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
   }
   cell (sbd_pc_1) {
-    area : 30.8448;
-    cell_leakage_power : 765.508;
+    area : 18.144;
+    cell_leakage_power : 812.212;
     leakage_power () {
-      value : 568.721;
+      value : 650.296;
       when : "!REQ&!ACK&!RN&!PC";
     }
     leakage_power () {
-      value : 663.869;
+      value : 864.054;
       when : "!REQ&!ACK&RN&!PC";
     }
     leakage_power () {
-      value : 1060.66;
+      value : 875.919;
       when : "!REQ&!ACK&RN&PC";
     }
     leakage_power () {
-      value : 760.617;
+      value : 813.355;
       when : "!REQ&ACK&!RN&!PC";
     }
     leakage_power () {
-      value : 773.328;
+      value : 825.17;
       when : "!REQ&ACK&RN&!PC";
     }
     leakage_power () {
-      value : 610.054;
+      value : 727.704;
       when : "REQ&!ACK&!RN&!PC";
     }
     leakage_power () {
-      value : 883.693;
+      value : 826.267;
       when : "REQ&!ACK&RN&PC";
     }
     leakage_power () {
-      value : 761.821;
+      value : 824.436;
       when : "REQ&ACK&!RN&!PC";
     }
     leakage_power () {
-      value : 806.807;
+      value : 902.707;
       when : "REQ&ACK&RN&!PC";
     }
     statetable ("REQ ACK RN", "IQ") {
@@ -88,14 +88,14 @@ library (sg13g2_sbd_ss_1p08V_125C) {
     pin (REQ) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00173733;
-      rise_capacitance : 0.00175492;
-      fall_capacitance : 0.00171974;
+      capacitance : 0.00165271;
+      rise_capacitance : 0.00165497;
+      fall_capacitance : 0.00165046;
       internal_power () {
         fall_power (passive_energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           values ( \
-            "0.00115119, 0.00115063, 0.00114979, 0.00113814, 0.0011288" \
+            "0.00106594, 0.00106397, 0.00106398, 0.00106516, 0.00106829" \
           );
         }
       }
@@ -103,16 +103,16 @@ library (sg13g2_sbd_ss_1p08V_125C) {
     pin (ACK) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00189796;
-      rise_capacitance : 0.00189761;
-      fall_capacitance : 0.00189831;
+      capacitance : 0.00292861;
+      rise_capacitance : 0.0029283;
+      fall_capacitance : 0.00292891;
     }
     pin (RN) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00169881;
-      rise_capacitance : 0.00166236;
-      fall_capacitance : 0.00173527;
+      capacitance : 0.00186192;
+      rise_capacitance : 0.00186917;
+      fall_capacitance : 0.00185468;
     }
     pin (PC) {
       direction : "output";
@@ -127,22 +127,22 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.239965, 0.360912, 0.543637, 0.730269, 1.04013", \
-            "0.272326, 0.393214, 0.575978, 0.762657, 1.07251", \
-            "0.352384, 0.472985, 0.655878, 0.84269, 1.15262", \
-            "0.443746, 0.567419, 0.750512, 0.937428, 1.24756", \
-            "0.582108, 0.716039, 0.900804, 1.08755, 1.39738" \
+            "0.142619, 0.255722, 0.436748, 0.623647, 0.934556", \
+            "0.170796, 0.283623, 0.46487, 0.651826, 0.962764", \
+            "0.248418, 0.361889, 0.543518, 0.730726, 1.04187", \
+            "0.316367, 0.43224, 0.614577, 0.80153, 1.1126", \
+            "0.393774, 0.519991, 0.700294, 0.887513, 1.19897" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0637717, 0.190138, 0.436021, 0.698262, 1.13725", \
-            "0.0636839, 0.189978, 0.435941, 0.698234, 1.13725", \
-            "0.0638717, 0.19011, 0.436101, 0.69821, 1.1372", \
-            "0.0702689, 0.19269, 0.436568, 0.698384, 1.13728", \
-            "0.0858503, 0.202866, 0.44054, 0.699974, 1.13776" \
+            "0.052198, 0.184147, 0.437037, 0.703346, 1.1479", \
+            "0.0523059, 0.184219, 0.437024, 0.703334, 1.14789", \
+            "0.0576994, 0.185609, 0.437171, 0.703426, 1.1479", \
+            "0.0728486, 0.190419, 0.439507, 0.704483, 1.14793", \
+            "0.100634, 0.201535, 0.443565, 0.708036, 1.15091" \
           );
         }
       }
@@ -155,44 +155,44 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.283887, 0.404561, 0.586799, 0.773209, 1.08282", \
-            "0.318371, 0.439008, 0.62123, 0.807669, 1.1173", \
-            "0.399699, 0.520274, 0.702553, 0.888953, 1.19862", \
-            "0.467945, 0.588547, 0.770872, 0.957338, 1.267", \
-            "0.557378, 0.677956, 0.860409, 1.04692, 1.35663" \
+            "0.219142, 0.333206, 0.515239, 0.702489, 1.01367", \
+            "0.253235, 0.367208, 0.549291, 0.736577, 1.04773", \
+            "0.330662, 0.44461, 0.626677, 0.813948, 1.12515", \
+            "0.395157, 0.509084, 0.691218, 0.878534, 1.18973", \
+            "0.484076, 0.598047, 0.780187, 0.967525, 1.27879" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0635426, 0.190111, 0.436117, 0.698222, 1.1372", \
-            "0.0636387, 0.189911, 0.436069, 0.698191, 1.13723", \
-            "0.0637722, 0.190205, 0.436063, 0.698271, 1.13725", \
-            "0.0637786, 0.190074, 0.436045, 0.698236, 1.13725", \
-            "0.0641257, 0.190371, 0.436098, 0.698257, 1.13726" \
+            "0.0522307, 0.184211, 0.436949, 0.70336, 1.14787", \
+            "0.0521405, 0.184212, 0.437097, 0.703426, 1.14792", \
+            "0.0523234, 0.184249, 0.436966, 0.703367, 1.14787", \
+            "0.052536, 0.184392, 0.437114, 0.703432, 1.1479", \
+            "0.0531619, 0.184541, 0.437044, 0.703367, 1.1479" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.180203, 0.276783, 0.437594, 0.60454, 0.882035", \
-            "0.215936, 0.312537, 0.473308, 0.640251, 0.917743", \
-            "0.304067, 0.400732, 0.561616, 0.728585, 1.00607", \
-            "0.383208, 0.480042, 0.641089, 0.808077, 1.08557", \
-            "0.495032, 0.59225, 0.753421, 0.920435, 1.19797" \
+            "0.183077, 0.281943, 0.438008, 0.597982, 0.86332", \
+            "0.216483, 0.31534, 0.471417, 0.631398, 0.896741", \
+            "0.279139, 0.377978, 0.534103, 0.694091, 0.959435", \
+            "0.329761, 0.428562, 0.58473, 0.744757, 1.01012", \
+            "0.396164, 0.494928, 0.651234, 0.811308, 1.07671" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0439841, 0.155332, 0.373988, 0.599246, 0.974729", \
-            "0.0439806, 0.15526, 0.373988, 0.599246, 0.974729", \
-            "0.0441939, 0.155599, 0.373925, 0.59926, 0.974733", \
-            "0.0446626, 0.15552, 0.373957, 0.59928, 0.974738", \
-            "0.0459361, 0.155672, 0.374047, 0.599276, 0.974745" \
+            "0.0447219, 0.152378, 0.355168, 0.567645, 0.921894", \
+            "0.0446449, 0.15233, 0.355129, 0.567634, 0.921899", \
+            "0.0449335, 0.15253, 0.355213, 0.56764, 0.921877", \
+            "0.0450573, 0.152667, 0.355235, 0.567665, 0.921898", \
+            "0.0456192, 0.152692, 0.355257, 0.567668, 0.921889" \
           );
         }
       }
@@ -205,44 +205,44 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.217231, 0.338035, 0.520452, 0.707014, 1.01675", \
-            "0.243619, 0.36427, 0.546744, 0.733274, 1.04306", \
-            "0.330628, 0.450798, 0.63342, 0.820134, 1.13005", \
-            "0.431445, 0.555768, 0.738573, 0.925221, 1.23515", \
-            "0.571794, 0.706447, 0.890734, 1.07856, 1.38824" \
+            "0.161938, 0.276014, 0.458029, 0.645306, 0.956468", \
+            "0.1925, 0.306397, 0.488485, 0.675792, 0.986998", \
+            "0.272849, 0.386757, 0.56896, 0.756447, 1.06784", \
+            "0.35078, 0.468822, 0.651282, 0.838622, 1.14994", \
+            "0.451611, 0.580097, 0.762324, 0.949745, 1.26095" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0636579, 0.189837, 0.436049, 0.698193, 1.13723", \
-            "0.0638106, 0.190179, 0.436038, 0.698266, 1.13725", \
-            "0.0645097, 0.190445, 0.436142, 0.698257, 1.13723", \
-            "0.0756123, 0.194799, 0.437106, 0.69843, 1.13724", \
-            "0.0993578, 0.20554, 0.443246, 0.702533, 1.1395" \
+            "0.0522543, 0.184083, 0.437032, 0.703363, 1.14791", \
+            "0.0522362, 0.184177, 0.436988, 0.703336, 1.14789", \
+            "0.0557265, 0.184734, 0.437, 0.70335, 1.14788", \
+            "0.0673275, 0.189499, 0.438593, 0.703794, 1.14793", \
+            "0.0920359, 0.20111, 0.443252, 0.707002, 1.14986" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.122725, 0.218568, 0.379257, 0.546022, 0.823321", \
-            "0.157217, 0.253104, 0.413757, 0.580544, 0.857862", \
-            "0.252986, 0.35044, 0.51136, 0.678225, 0.955633", \
-            "0.339241, 0.443232, 0.60472, 0.771189, 1.04835", \
-            "0.452013, 0.569421, 0.731741, 0.898497, 1.17543" \
+            "0.143701, 0.241695, 0.397048, 0.556664, 0.821668", \
+            "0.177834, 0.275662, 0.431144, 0.590797, 0.855821", \
+            "0.281062, 0.378799, 0.53474, 0.694642, 0.959863", \
+            "0.386158, 0.488444, 0.644078, 0.80377, 1.0689", \
+            "0.532616, 0.645216, 0.801239, 0.960684, 1.22515" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0429242, 0.154603, 0.373194, 0.598519, 0.974041", \
-            "0.0430469, 0.15471, 0.37322, 0.598506, 0.974034", \
-            "0.0494977, 0.155796, 0.373332, 0.598469, 0.973978", \
-            "0.0632404, 0.162391, 0.375415, 0.599139, 0.974008", \
-            "0.0862362, 0.181627, 0.382774, 0.603716, 0.976549" \
+            "0.0435649, 0.151297, 0.354129, 0.566656, 0.920968", \
+            "0.0436421, 0.151412, 0.35416, 0.566642, 0.920947", \
+            "0.0468133, 0.151779, 0.354181, 0.566684, 0.920996", \
+            "0.0615295, 0.157271, 0.355499, 0.567138, 0.921176", \
+            "0.0873359, 0.172234, 0.362442, 0.571092, 0.92317" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00717593, 0.0076418, 0.00787707, 0.00795683, 0.00801442", \
-            "0.00710511, 0.00756587, 0.00780708, 0.00788868, 0.00794715", \
-            "0.00703748, 0.00744878, 0.00769928, 0.00779761, 0.00787043", \
-            "0.0069947, 0.00735555, 0.00761415, 0.00773128, 0.00782599", \
-            "0.00711747, 0.00737947, 0.0076182, 0.0077444, 0.00785994" \
+            "0.00651362, 0.00697745, 0.00706453, 0.00708205, 0.00709316", \
+            "0.00643351, 0.00686081, 0.00698601, 0.00701391, 0.00702914", \
+            "0.00623664, 0.00659341, 0.00679853, 0.00687103, 0.00692004", \
+            "0.00625058, 0.00651759, 0.0067333, 0.00682956, 0.00690372", \
+            "0.00651419, 0.00664504, 0.00684001, 0.00694318, 0.00703689" \
           );
         }
       }
@@ -268,22 +268,22 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0114341, 0.0118609, 0.0120189, 0.0120594, 0.0120857", \
-            "0.0113076, 0.0117354, 0.0118937, 0.0119351, 0.0119612", \
-            "0.011287, 0.0117052, 0.0118729, 0.0119175, 0.011946", \
-            "0.0114142, 0.0118159, 0.0119922, 0.0120412, 0.0120733", \
-            "0.011772, 0.0121539, 0.0123408, 0.0123989, 0.0124373" \
+            "0.0116071, 0.0122167, 0.0124542, 0.0125253, 0.0125726", \
+            "0.0114064, 0.0120115, 0.0122501, 0.0123221, 0.0123692", \
+            "0.0114501, 0.0120421, 0.0122856, 0.0123607, 0.0124113", \
+            "0.0116998, 0.0122701, 0.0125229, 0.0126022, 0.012656", \
+            "0.01234, 0.0128904, 0.0131474, 0.0132342, 0.0132944" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0088721, 0.0091339, 0.00916372, 0.0091702, 0.00917323", \
-            "0.00872657, 0.00899162, 0.00901553, 0.00902153, 0.00902408", \
-            "0.00866052, 0.00893412, 0.00897258, 0.00898039, 0.00898308", \
-            "0.00875212, 0.00902467, 0.00908933, 0.00910179, 0.00910677", \
-            "0.00911077, 0.00937943, 0.00946555, 0.0094861, 0.00949595" \
+            "0.0107134, 0.0113622, 0.0115267, 0.0115686, 0.0115891", \
+            "0.0104777, 0.0111266, 0.0112925, 0.0113345, 0.0113552", \
+            "0.0104748, 0.0111092, 0.0112857, 0.0113316, 0.0113549", \
+            "0.0107165, 0.0113296, 0.011518, 0.0115696, 0.0115972", \
+            "0.011387, 0.0119666, 0.0121768, 0.0122393, 0.0122756" \
           );
         }
       }
@@ -294,45 +294,45 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00666391, 0.00711275, 0.007302, 0.00736143, 0.00740455", \
-            "0.00653368, 0.00696208, 0.00715932, 0.00722308, 0.00726924", \
-            "0.00643754, 0.00677501, 0.00699482, 0.00708557, 0.00715472", \
-            "0.00652754, 0.00679129, 0.00701099, 0.00711535, 0.00720228", \
-            "0.00691109, 0.00707074, 0.0072669, 0.0073758, 0.00747599" \
+            "0.00631162, 0.00692723, 0.00716097, 0.00723109, 0.00727804", \
+            "0.00624387, 0.0068256, 0.00707317, 0.00715107, 0.00720214", \
+            "0.00615756, 0.00662818, 0.00690167, 0.00700927, 0.0070898", \
+            "0.00617678, 0.00654621, 0.00682337, 0.00694944, 0.00705168", \
+            "0.00642596, 0.00665757, 0.00690405, 0.00703498, 0.00715677" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00792203, 0.00821819, 0.00822122, 0.00823266, 0.00823931", \
-            "0.00774083, 0.00804152, 0.00805857, 0.00807556, 0.00808518", \
-            "0.00756473, 0.00783026, 0.00791392, 0.0079563, 0.00798422", \
-            "0.00766319, 0.00786742, 0.00796954, 0.00802664, 0.00806816", \
-            "0.00806604, 0.00813067, 0.00826864, 0.00833574, 0.00839031" \
+            "0.00971338, 0.0103865, 0.0105316, 0.0105665, 0.0105828", \
+            "0.00954089, 0.0101816, 0.0103494, 0.0103916, 0.0104123", \
+            "0.00937975, 0.00990988, 0.0101595, 0.0102435, 0.010296", \
+            "0.00949336, 0.00991292, 0.0101892, 0.0103001, 0.0103782", \
+            "0.00997661, 0.0102251, 0.0104946, 0.0106245, 0.0107275" \
           );
         }
       }
     }
   }
   cell (sbd_mdelay4_1) {
-    area : 56.2464;
-    cell_leakage_power : 1892.37;
+    area : 38.1024;
+    cell_leakage_power : 1859.67;
     leakage_power () {
-      value : 1336.69;
+      value : 1267.57;
       when : "!A&!Z";
     }
     leakage_power () {
-      value : 2448.05;
+      value : 2451.78;
       when : "A&Z";
     }
     pin (A) {
       clock : true;
       direction : "input";
       max_transition : 0.0966;
-      capacitance : 0.0120526;
-      rise_capacitance : 0.0120942;
-      fall_capacitance : 0.0120111;
+      capacitance : 0.0111164;
+      rise_capacitance : 0.0111229;
+      fall_capacitance : 0.0111099;
     }
     pin (Z) {
       direction : "output";
@@ -346,44 +346,44 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.575827, 0.685325, 0.855722, 1.03123, 1.32298", \
-            "0.583549, 0.693053, 0.86345, 1.03896, 1.33071", \
-            "0.592248, 0.701745, 0.872142, 1.04765, 1.3394", \
-            "0.601321, 0.710827, 0.881221, 1.05673, 1.34847", \
-            "0.610673, 0.720169, 0.890565, 1.06607, 1.35782" \
+            "0.539412, 0.653098, 0.832827, 1.01866, 1.32788", \
+            "0.547324, 0.661043, 0.840774, 1.02661, 1.33582", \
+            "0.556227, 0.669914, 0.849643, 1.03548, 1.34469", \
+            "0.565363, 0.679049, 0.858779, 1.04461, 1.35383", \
+            "0.574726, 0.688413, 0.868142, 1.05398, 1.36319" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0480015, 0.165525, 0.395891, 0.640258, 1.04844", \
-            "0.0481173, 0.165529, 0.395892, 0.640258, 1.04844", \
-            "0.0480059, 0.165525, 0.39589, 0.640258, 1.04844", \
-            "0.048124, 0.16551, 0.395888, 0.640259, 1.04844", \
-            "0.048023, 0.165521, 0.395888, 0.640259, 1.04844" \
+            "0.0402615, 0.167435, 0.41693, 0.680183, 1.11964", \
+            "0.0402308, 0.167403, 0.416927, 0.680187, 1.11964", \
+            "0.0402566, 0.167439, 0.416931, 0.680183, 1.11964", \
+            "0.0402612, 0.167439, 0.416931, 0.680182, 1.11964", \
+            "0.0402579, 0.167439, 0.416931, 0.680182, 1.11964" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0669626, 0.117004, 0.198709, 0.281532, 0.419655", \
-            "0.0755945, 0.125701, 0.207409, 0.290233, 0.42836", \
-            "0.0843215, 0.134485, 0.216215, 0.299046, 0.437179", \
-            "0.0930661, 0.143287, 0.225041, 0.307884, 0.446015", \
-            "0.101677, 0.151957, 0.233744, 0.316595, 0.45474" \
+            "0.0606462, 0.118001, 0.211869, 0.307568, 0.467157", \
+            "0.0693249, 0.126748, 0.22061, 0.316312, 0.475909", \
+            "0.0780822, 0.13556, 0.229437, 0.325149, 0.484756", \
+            "0.0868131, 0.144344, 0.238248, 0.333966, 0.493593", \
+            "0.0953221, 0.152901, 0.246839, 0.342574, 0.502189" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0191042, 0.0767744, 0.182869, 0.294116, 0.480908", \
-            "0.0191342, 0.0767942, 0.182843, 0.29408, 0.480916", \
-            "0.0191781, 0.076801, 0.182825, 0.294062, 0.480918", \
-            "0.0193033, 0.0767755, 0.182837, 0.294105, 0.480876", \
-            "0.0195051, 0.0768148, 0.182811, 0.294055, 0.480916" \
+            "0.016287, 0.0835375, 0.204673, 0.331862, 0.546386", \
+            "0.016314, 0.0835185, 0.204687, 0.331827, 0.546408", \
+            "0.0163166, 0.0834972, 0.204652, 0.33187, 0.546428", \
+            "0.0164559, 0.0835056, 0.204662, 0.331954, 0.546474", \
+            "0.0167422, 0.0834879, 0.204626, 0.331837, 0.546411" \
           );
         }
       }
@@ -393,22 +393,22 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0155895, 0.0159141, 0.0161203, 0.0161885, 0.0162335", \
-            "0.015473, 0.0157973, 0.0160034, 0.0160707, 0.0161155", \
-            "0.0153922, 0.0157169, 0.0159231, 0.0159907, 0.0160355", \
-            "0.0153493, 0.0156735, 0.0158796, 0.0159474, 0.0159911", \
-            "0.015305, 0.0156298, 0.015836, 0.0159031, 0.0159479" \
+            "0.0133649, 0.0136972, 0.0138665, 0.0139173, 0.0139497", \
+            "0.0132742, 0.013606, 0.013775, 0.0138254, 0.0138579", \
+            "0.0132078, 0.01354, 0.0137092, 0.0137594, 0.0137917", \
+            "0.0131709, 0.013503, 0.0136722, 0.0137226, 0.0137549", \
+            "0.0131243, 0.0134565, 0.0136256, 0.0136761, 0.0137082" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.030997, 0.0312865, 0.0313083, 0.0313123, 0.031314", \
-            "0.0305865, 0.0308908, 0.0309189, 0.0309235, 0.0309256", \
-            "0.0302605, 0.0305783, 0.0306182, 0.0306255, 0.030629", \
-            "0.0300624, 0.0303873, 0.0304394, 0.03045, 0.0304553", \
-            "0.0298377, 0.0301671, 0.0302301, 0.030244, 0.0302512" \
+            "0.0291592, 0.0294744, 0.0294946, 0.0294989, 0.0295008", \
+            "0.0288874, 0.0292121, 0.0292391, 0.0292441, 0.0292466", \
+            "0.0285361, 0.0288717, 0.0289094, 0.0289174, 0.0289213", \
+            "0.0282922, 0.0286348, 0.0286837, 0.0286943, 0.0287", \
+            "0.0280962, 0.0284405, 0.0284988, 0.0285123, 0.0285196" \
           );
         }
       }

@@ -41,42 +41,42 @@ library (sg13g2_sbd_tt_1p20V_25C) {
     index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
   }
   cell (sbd_pc_1) {
-    area : 30.8448;
-    cell_leakage_power : 157.103;
+    area : 18.144;
+    cell_leakage_power : 161.596;
     leakage_power () {
-      value : 142.181;
+      value : 154.466;
       when : "!REQ&!ACK&!RN&!PC";
     }
     leakage_power () {
-      value : 145.08;
+      value : 178.207;
       when : "!REQ&!ACK&RN&!PC";
     }
     leakage_power () {
-      value : 205.057;
+      value : 200.712;
       when : "!REQ&!ACK&RN&PC";
     }
     leakage_power () {
-      value : 162.385;
+      value : 145.802;
       when : "!REQ&ACK&!RN&!PC";
     }
     leakage_power () {
-      value : 154.652;
+      value : 134.61;
       when : "!REQ&ACK&RN&!PC";
     }
     leakage_power () {
-      value : 147.172;
+      value : 163.29;
       when : "REQ&!ACK&!RN&!PC";
     }
     leakage_power () {
-      value : 160.082;
+      value : 185.927;
       when : "REQ&!ACK&RN&PC";
     }
     leakage_power () {
-      value : 149.806;
+      value : 143.953;
       when : "REQ&ACK&!RN&!PC";
     }
     leakage_power () {
-      value : 147.51;
+      value : 147.396;
       when : "REQ&ACK&RN&!PC";
     }
     statetable ("REQ ACK RN", "IQ") {
@@ -88,14 +88,14 @@ library (sg13g2_sbd_tt_1p20V_25C) {
     pin (REQ) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00181449;
-      rise_capacitance : 0.00183585;
-      fall_capacitance : 0.00179312;
+      capacitance : 0.00169531;
+      rise_capacitance : 0.00170019;
+      fall_capacitance : 0.00169042;
       internal_power () {
         fall_power (passive_energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           values ( \
-            "0.00147374, 0.00147426, 0.0014584, 0.00144488, 0.00142302" \
+            "0.00134547, 0.0013422, 0.00134279, 0.00134345, 0.00134571" \
           );
         }
       }
@@ -103,16 +103,16 @@ library (sg13g2_sbd_tt_1p20V_25C) {
     pin (ACK) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00196611;
-      rise_capacitance : 0.00196554;
-      fall_capacitance : 0.00196668;
+      capacitance : 0.00302659;
+      rise_capacitance : 0.00302623;
+      fall_capacitance : 0.00302694;
     }
     pin (RN) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00174613;
-      rise_capacitance : 0.00170973;
-      fall_capacitance : 0.00178253;
+      capacitance : 0.00192511;
+      rise_capacitance : 0.00193202;
+      fall_capacitance : 0.00191821;
     }
     pin (PC) {
       direction : "output";
@@ -127,22 +127,22 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.14537, 0.221835, 0.33804, 0.456671, 0.653604", \
-            "0.173036, 0.249393, 0.365553, 0.484245, 0.681235", \
-            "0.23864, 0.316065, 0.432479, 0.551304, 0.748424", \
-            "0.302599, 0.38474, 0.501703, 0.620489, 0.817533", \
-            "0.393859, 0.485805, 0.604773, 0.723546, 0.920468" \
+            "0.0888251, 0.161151, 0.276762, 0.396029, 0.594415", \
+            "0.116453, 0.188466, 0.304347, 0.423722, 0.622172", \
+            "0.174994, 0.2482, 0.364578, 0.483994, 0.68254", \
+            "0.215514, 0.292317, 0.407991, 0.527821, 0.726312", \
+            "0.251281, 0.339552, 0.453664, 0.572371, 0.770789" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0395462, 0.120913, 0.279657, 0.448267, 0.730752", \
-            "0.0396204, 0.121445, 0.279511, 0.448356, 0.730854", \
-            "0.0424284, 0.122376, 0.279833, 0.448421, 0.730848", \
-            "0.0499498, 0.127101, 0.281468, 0.448921, 0.730935", \
-            "0.0639993, 0.136882, 0.285912, 0.451224, 0.732041" \
+            "0.0331124, 0.118864, 0.282261, 0.454465, 0.742087", \
+            "0.0333314, 0.118936, 0.282265, 0.454468, 0.742089", \
+            "0.0424967, 0.121547, 0.283377, 0.454773, 0.742117", \
+            "0.0564584, 0.126101, 0.285563, 0.456671, 0.743368", \
+            "0.0765525, 0.138714, 0.288132, 0.458305, 0.745356" \
           );
         }
       }
@@ -155,44 +155,44 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.172865, 0.24916, 0.365028, 0.483488, 0.680288", \
-            "0.20453, 0.280777, 0.396609, 0.515106, 0.71193", \
-            "0.261247, 0.337484, 0.453411, 0.571901, 0.768714", \
-            "0.305329, 0.381524, 0.497511, 0.61601, 0.812878", \
-            "0.362123, 0.438511, 0.554557, 0.673115, 0.86998" \
+            "0.136739, 0.209667, 0.325944, 0.445456, 0.644013", \
+            "0.168091, 0.240985, 0.357278, 0.476793, 0.675353", \
+            "0.222184, 0.295065, 0.411322, 0.530886, 0.729487", \
+            "0.266732, 0.339579, 0.455881, 0.575481, 0.774092", \
+            "0.330216, 0.403267, 0.519591, 0.639206, 0.837853" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0394128, 0.120909, 0.279685, 0.448291, 0.73075", \
-            "0.0395912, 0.121466, 0.27961, 0.448383, 0.730848", \
-            "0.0395602, 0.120968, 0.279692, 0.448281, 0.73075", \
-            "0.039723, 0.121362, 0.279589, 0.448387, 0.730856", \
-            "0.0404951, 0.121477, 0.279748, 0.448257, 0.730798" \
+            "0.0331413, 0.118781, 0.282283, 0.454496, 0.742098", \
+            "0.033108, 0.118744, 0.282297, 0.454508, 0.742101", \
+            "0.0333381, 0.119027, 0.282112, 0.454475, 0.742039", \
+            "0.0335912, 0.119051, 0.28223, 0.454534, 0.742059", \
+            "0.034522, 0.119356, 0.282156, 0.454487, 0.742051" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.112359, 0.170325, 0.26516, 0.363545, 0.526998", \
-            "0.145527, 0.203519, 0.298379, 0.396733, 0.560198", \
-            "0.208285, 0.266394, 0.361342, 0.459725, 0.623196", \
-            "0.261051, 0.319336, 0.414393, 0.512794, 0.676276", \
-            "0.334028, 0.392885, 0.488062, 0.586451, 0.74993" \
+            "0.117714, 0.178228, 0.271882, 0.367602, 0.526285", \
+            "0.145688, 0.206172, 0.299842, 0.395576, 0.554259", \
+            "0.187872, 0.248328, 0.342075, 0.437798, 0.596501", \
+            "0.220298, 0.280734, 0.374478, 0.470272, 0.628968", \
+            "0.261047, 0.321571, 0.415429, 0.511247, 0.669992" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.027226, 0.0932084, 0.222302, 0.355954, 0.578508", \
-            "0.0272454, 0.0932017, 0.222368, 0.355861, 0.578449", \
-            "0.0274958, 0.0930691, 0.222388, 0.355842, 0.578438", \
-            "0.0280628, 0.0931304, 0.222339, 0.35598, 0.578518", \
-            "0.029693, 0.0935499, 0.222466, 0.355998, 0.578431" \
+            "0.0279909, 0.0928705, 0.214754, 0.342768, 0.556221", \
+            "0.0279968, 0.0928988, 0.214752, 0.342779, 0.55622", \
+            "0.0281523, 0.0929671, 0.214761, 0.342784, 0.5563", \
+            "0.0283514, 0.0929505, 0.214781, 0.342898, 0.556335", \
+            "0.0291112, 0.0932619, 0.21486, 0.342836, 0.556253" \
           );
         }
       }
@@ -205,44 +205,44 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.130996, 0.207351, 0.323345, 0.441906, 0.63879", \
-            "0.157586, 0.233711, 0.34968, 0.468311, 0.665254", \
-            "0.235701, 0.313286, 0.429337, 0.548009, 0.745055", \
-            "0.306317, 0.388167, 0.505309, 0.624341, 0.821199", \
-            "0.40114, 0.493502, 0.610575, 0.729293, 0.92684" \
+            "0.100845, 0.173808, 0.290081, 0.409587, 0.608141", \
+            "0.128785, 0.201444, 0.317823, 0.437402, 0.636013", \
+            "0.191077, 0.265603, 0.382132, 0.50175, 0.700457", \
+            "0.240685, 0.319556, 0.436062, 0.555928, 0.754423", \
+            "0.298882, 0.388907, 0.505261, 0.62436, 0.822836" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0394623, 0.121394, 0.279649, 0.448378, 0.730837", \
-            "0.0396249, 0.12149, 0.279537, 0.448364, 0.730856", \
-            "0.0447355, 0.123292, 0.279778, 0.448397, 0.730849", \
-            "0.0561947, 0.128132, 0.282983, 0.450216, 0.731498", \
-            "0.0745109, 0.139238, 0.286603, 0.45283, 0.734156" \
+            "0.0331275, 0.118762, 0.282288, 0.454501, 0.742099", \
+            "0.0331222, 0.118725, 0.282311, 0.454522, 0.742104", \
+            "0.0401585, 0.121228, 0.282856, 0.454623, 0.742079", \
+            "0.0521466, 0.126425, 0.285069, 0.456093, 0.742825", \
+            "0.0727537, 0.139543, 0.289378, 0.458672, 0.744844" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0782937, 0.135816, 0.230583, 0.328847, 0.492219", \
-            "0.111209, 0.168783, 0.263637, 0.361953, 0.525357", \
-            "0.182804, 0.244462, 0.339714, 0.437913, 0.60123", \
-            "0.238479, 0.30671, 0.402623, 0.501048, 0.664153", \
-            "0.308597, 0.38895, 0.486543, 0.584611, 0.747728" \
+            "0.0931789, 0.153119, 0.246324, 0.341826, 0.500305", \
+            "0.126194, 0.185925, 0.279321, 0.374866, 0.533398", \
+            "0.211599, 0.273339, 0.366812, 0.46243, 0.621024", \
+            "0.285765, 0.35241, 0.446216, 0.541744, 0.699978", \
+            "0.387756, 0.463449, 0.557984, 0.653193, 0.811333" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0264457, 0.0926167, 0.221926, 0.355441, 0.57808", \
-            "0.0267545, 0.0925223, 0.22193, 0.355445, 0.578081", \
-            "0.0367874, 0.0963068, 0.222893, 0.355797, 0.578167", \
-            "0.048073, 0.106402, 0.226711, 0.358035, 0.579323", \
-            "0.068314, 0.121644, 0.234086, 0.362816, 0.58272" \
+            "0.0272709, 0.0922291, 0.214115, 0.342197, 0.555702", \
+            "0.0273408, 0.0922725, 0.214088, 0.342223, 0.555795", \
+            "0.0356261, 0.0947648, 0.214648, 0.342447, 0.555889", \
+            "0.0483519, 0.10204, 0.217997, 0.34421, 0.556763", \
+            "0.0685161, 0.116246, 0.225054, 0.349094, 0.560119" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00875004, 0.0092968, 0.00964883, 0.00975763, 0.00983337", \
-            "0.00868475, 0.00920918, 0.00956805, 0.00968561, 0.00976615", \
-            "0.00859411, 0.00900895, 0.00938811, 0.00953915, 0.00965569", \
-            "0.00874381, 0.00905327, 0.00937567, 0.00954627, 0.00969041", \
-            "0.00953226, 0.00962659, 0.00993266, 0.0100969, 0.010253" \
+            "0.00805786, 0.00861644, 0.00877244, 0.00880089, 0.00881649", \
+            "0.00787863, 0.00835662, 0.00860082, 0.00866166, 0.00869647", \
+            "0.00778663, 0.00808966, 0.00840179, 0.00852359, 0.0086124", \
+            "0.00809993, 0.00821965, 0.00850441, 0.00863989, 0.0087563", \
+            "0.00900745, 0.00884286, 0.0090699, 0.0092049, 0.00933451" \
           );
         }
       }
@@ -268,22 +268,22 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0140704, 0.014567, 0.0148182, 0.0148778, 0.014915", \
-            "0.0139344, 0.014429, 0.0146833, 0.0147434, 0.0147806", \
-            "0.0141261, 0.0145947, 0.0148647, 0.014933, 0.014975", \
-            "0.0145989, 0.015065, 0.0153218, 0.0154033, 0.0154525", \
-            "0.0157474, 0.0161532, 0.016453, 0.0165467, 0.0166043" \
+            "0.0144018, 0.0151448, 0.0154874, 0.0155833, 0.0156457", \
+            "0.0142601, 0.0149957, 0.015341, 0.0154381, 0.0155029", \
+            "0.0146583, 0.0153633, 0.0157205, 0.0158256, 0.0158952", \
+            "0.0154584, 0.016144, 0.0164986, 0.0166139, 0.0166895", \
+            "0.0173086, 0.0179387, 0.0183171, 0.0184425, 0.0185265" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0108938, 0.0112322, 0.0112658, 0.0112761, 0.0112812", \
-            "0.0106884, 0.0110349, 0.0110715, 0.0110814, 0.0110858", \
-            "0.0107996, 0.0111509, 0.0112195, 0.0112351, 0.0112419", \
-            "0.0112441, 0.0115902, 0.0116869, 0.0117105, 0.0117216", \
-            "0.012388, 0.0127138, 0.0128448, 0.0128802, 0.0128989" \
+            "0.0132212, 0.0140676, 0.0142936, 0.0143554, 0.0143912", \
+            "0.0129505, 0.0137927, 0.014024, 0.0140871, 0.0141235", \
+            "0.0132732, 0.0140857, 0.0143342, 0.0144043, 0.014446", \
+            "0.014071, 0.0148479, 0.0151173, 0.0151978, 0.0152471", \
+            "0.0159378, 0.0166564, 0.0169583, 0.0170568, 0.0171199" \
           );
         }
       }
@@ -294,45 +294,45 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00809787, 0.0086214, 0.00891228, 0.00899424, 0.00905065", \
-            "0.00790844, 0.00836926, 0.0086755, 0.00877342, 0.00884183", \
-            "0.00797389, 0.00825519, 0.00857944, 0.00871576, 0.00882497", \
-            "0.00843274, 0.00857287, 0.00885691, 0.00900248, 0.00912968", \
-            "0.00962627, 0.00954098, 0.00976935, 0.00990351, 0.0100343" \
+            "0.00779655, 0.008549, 0.0088886, 0.00898329, 0.00904569", \
+            "0.00768209, 0.00834582, 0.00871518, 0.00883086, 0.00891007", \
+            "0.00766115, 0.0081127, 0.00850631, 0.00866759, 0.00879119", \
+            "0.00795455, 0.00822397, 0.00857641, 0.00875269, 0.0089051", \
+            "0.00907957, 0.00905141, 0.0093285, 0.0094929, 0.00965371" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00984664, 0.0102321, 0.010223, 0.0102389, 0.0102477", \
-            "0.00955079, 0.00992978, 0.00998153, 0.0100149, 0.0100347", \
-            "0.00961193, 0.00987339, 0.0099949, 0.0100613, 0.0101073", \
-            "0.0101203, 0.0102022, 0.0103774, 0.0104576, 0.0105198", \
-            "0.0113626, 0.0113083, 0.0114455, 0.0115276, 0.0116003" \
+            "0.0120564, 0.0129398, 0.0131412, 0.0131931, 0.0132222", \
+            "0.0118083, 0.0126008, 0.0128625, 0.0129384, 0.012984", \
+            "0.011874, 0.0124469, 0.0128033, 0.0129402, 0.0130362", \
+            "0.0124769, 0.0128344, 0.0131921, 0.0133554, 0.013482", \
+            "0.0140243, 0.0140446, 0.0143544, 0.0145286, 0.0146798" \
           );
         }
       }
     }
   }
   cell (sbd_mdelay4_1) {
-    area : 56.2464;
-    cell_leakage_power : 369.362;
+    area : 38.1024;
+    cell_leakage_power : 363.144;
     leakage_power () {
-      value : 320.317;
+      value : 310.431;
       when : "!A&!Z";
     }
     leakage_power () {
-      value : 418.407;
+      value : 415.857;
       when : "A&Z";
     }
     pin (A) {
       clock : true;
       direction : "input";
       max_transition : 0.0966;
-      capacitance : 0.0124161;
-      rise_capacitance : 0.0124627;
-      fall_capacitance : 0.0123695;
+      capacitance : 0.0114772;
+      rise_capacitance : 0.0114895;
+      fall_capacitance : 0.0114649;
     }
     pin (Z) {
       direction : "output";
@@ -346,44 +346,44 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.348523, 0.416399, 0.521751, 0.630217, 0.810384", \
-            "0.356728, 0.424598, 0.530061, 0.638401, 0.818584", \
-            "0.365602, 0.433472, 0.538934, 0.647272, 0.827457", \
-            "0.374723, 0.442589, 0.548052, 0.656395, 0.836579", \
-            "0.383885, 0.451756, 0.557218, 0.665558, 0.845739" \
+            "0.330492, 0.402597, 0.516958, 0.63511, 0.831692", \
+            "0.338889, 0.410994, 0.525355, 0.643507, 0.840088", \
+            "0.347799, 0.419905, 0.534256, 0.652407, 0.848992", \
+            "0.356832, 0.428936, 0.543298, 0.661448, 0.858028", \
+            "0.365815, 0.437909, 0.552282, 0.670458, 0.867046" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0292076, 0.1033, 0.246779, 0.399615, 0.654739", \
-            "0.0292782, 0.102974, 0.247008, 0.399596, 0.6548", \
-            "0.0292026, 0.102983, 0.247008, 0.399599, 0.6548", \
-            "0.0291636, 0.103007, 0.247006, 0.399606, 0.654802", \
-            "0.0292769, 0.102968, 0.247008, 0.399595, 0.6548" \
+            "0.0249735, 0.107586, 0.267768, 0.437229, 0.719948", \
+            "0.024972, 0.107586, 0.267768, 0.437229, 0.719948", \
+            "0.0249389, 0.107594, 0.267779, 0.437231, 0.719947", \
+            "0.0249734, 0.107586, 0.267768, 0.437229, 0.719948", \
+            "0.0249615, 0.107065, 0.267866, 0.437136, 0.71987" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0440887, 0.0743952, 0.122724, 0.171524, 0.252857", \
-            "0.0523372, 0.0826997, 0.131049, 0.179854, 0.261191", \
-            "0.0604989, 0.0909264, 0.139305, 0.188128, 0.269473", \
-            "0.0680414, 0.0986694, 0.147089, 0.195913, 0.277257", \
-            "0.0745133, 0.105692, 0.154154, 0.202983, 0.284329" \
+            "0.0407357, 0.0756764, 0.131808, 0.188847, 0.283979", \
+            "0.0490291, 0.0840177, 0.140159, 0.197217, 0.292345", \
+            "0.0571331, 0.0921771, 0.14836, 0.20542, 0.300564", \
+            "0.0644001, 0.0996767, 0.155917, 0.212985, 0.308127", \
+            "0.0705817, 0.106363, 0.162678, 0.21974, 0.314886" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0117454, 0.0458994, 0.108581, 0.174543, 0.285137", \
-            "0.0118239, 0.0458769, 0.108563, 0.174535, 0.28514", \
-            "0.0119816, 0.0459169, 0.108593, 0.174505, 0.28515", \
-            "0.0127971, 0.0459994, 0.108596, 0.174542, 0.285166", \
-            "0.0138395, 0.0462053, 0.108642, 0.174599, 0.285147" \
+            "0.0102044, 0.0505845, 0.123249, 0.199617, 0.328447", \
+            "0.0102425, 0.0505779, 0.123198, 0.199576, 0.328431", \
+            "0.0105025, 0.0505506, 0.123224, 0.199611, 0.328454", \
+            "0.011424, 0.0506207, 0.123257, 0.199683, 0.328494", \
+            "0.012374, 0.0507886, 0.123343, 0.199657, 0.328423" \
           );
         }
       }
@@ -393,22 +393,22 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0188513, 0.0191862, 0.0195121, 0.0196103, 0.0196763", \
-            "0.018624, 0.0189623, 0.0192841, 0.0193823, 0.0194483", \
-            "0.018572, 0.0189097, 0.0192314, 0.0193295, 0.0193955", \
-            "0.0185092, 0.0188473, 0.0191694, 0.0192682, 0.019333", \
-            "0.0184682, 0.0188062, 0.0191277, 0.0192262, 0.019291" \
+            "0.0163063, 0.0166651, 0.0169335, 0.0170063, 0.0170543", \
+            "0.0161634, 0.0165223, 0.0167905, 0.0168635, 0.0169103", \
+            "0.0160784, 0.0164364, 0.0167046, 0.0167771, 0.0168239", \
+            "0.0159996, 0.0163583, 0.0166265, 0.0166991, 0.0167459", \
+            "0.0159343, 0.0162993, 0.0165619, 0.0166342, 0.016681" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0381839, 0.0385868, 0.0386253, 0.0386323, 0.0386358", \
-            "0.0375656, 0.0379899, 0.0380508, 0.0380629, 0.0380693", \
-            "0.0370908, 0.0375242, 0.0376092, 0.0376281, 0.0376384", \
-            "0.036777, 0.0372073, 0.0373111, 0.0373362, 0.0373504", \
-            "0.036542, 0.0369607, 0.0370791, 0.0371095, 0.0371272" \
+            "0.0362074, 0.0366249, 0.0366592, 0.0366659, 0.0366695", \
+            "0.0356408, 0.0360729, 0.0361272, 0.0361388, 0.0361451", \
+            "0.0351341, 0.0355769, 0.0356532, 0.0356707, 0.0356808", \
+            "0.0347932, 0.0352269, 0.0353191, 0.0353417, 0.0353549", \
+            "0.0345313, 0.0349489, 0.0350537, 0.0350803, 0.0350964" \
           );
         }
       }

@@ -1,3 +1,4 @@
+import math
 import sys
 
 from sbd.draw import Cell, Row
@@ -13,103 +14,98 @@ def draw(stages, rules=None):
     chain = []
     for index in range(1, stages):
         stage = {}
-        stage["c0"] = row.diff("NB", "VDD")
+        stage["nand_n"] = row.diff("NB", "VDD", pmos_place="high", pmos_contacts=1)
         stage["input"] = row.gate("I", 0.50, 0.50)
-        stage["c1"] = row.diff(None, "NB")
+        stage["nand_p"] = row.diff(None, "NB")
         stage["reset"] = row.gate("A", 0.50, 0.50)
-        stage["c2"] = row.diff("VSS", "VDD")
-        stage["inverter"] = row.gate("NB", 0.42, 0.64)
-        stage["c3"] = row.diff("O", "O")
+        stage["supply"] = row.diff("VSS", "VDD", nmos_place="low", pmos_place="high", nmos_contacts=1,
+                                   pmos_contacts=1)
+        stage["inverter"] = row.gate("NB", 0.42, 0.56)
+        stage["output"] = row.diff("O", "O")
         row.gap()
         chain.append(stage)
 
     # LAST STAGE, SKEWED FOR A FAST FALL OF Z
-    # The second A gate carries a PMOS finger only, over a break in the NMOS row.
+    # A second A gate, PMOS only, doubles the reset pull-up of the last NAND.
     last = {}
-    last["c0"] = row.diff("NB", "NB")
-    last["reset"] = row.gate("A", 0.50, 0.75)
-    last["c1"] = row.diff(None, "VDD")
+    last["nand_n"] = row.diff("NB", "VDD", pmos_place="high", pmos_contacts=1)
     last["input"] = row.gate("I", 0.50, 0.50)
-    last["c2"] = row.diff("VSS", "NB")
+    last["nand_p"] = row.diff(None, "NB")
+    last["reset"] = row.gate("A", 0.50, 0.75)
+    last["supply"] = row.diff("VSS", "VDD", nmos_place="low", pmos_place="high", nmos_contacts=1,
+                              pmos_contacts=1)
     last["reset2"] = row.gate("A", 0.0, 0.75)
-    last["c3"] = row.diff("VSS", "VDD")
-    last["out0"] = row.gate("NB", 0.37, 0.30)
-    last["c4"] = row.diff("Z", "Z")
-    last["out1"] = row.gate("NB", 0.37, 0.30)
-    last["c5"] = row.diff("VSS", "VDD")
-    last["out2"] = row.gate("NB", 0.37, 0.30)
-    last["c6"] = row.diff("Z", "Z")
-    last["out3"] = row.gate("NB", 0.37, 0.30)
-    last["c7"] = row.diff("VSS", "VDD")
+    last["nand_p2"] = row.diff(None, "NB")
+    row.gap()
+    last["left"] = row.diff("VSS", "VDD", nmos_place="low", pmos_place="high", nmos_contacts=1,
+                            pmos_contacts=1)
+    last["out0"] = row.gate("NB", 0.50, 0.56)
+    last["z"] = row.diff("Z", "Z")
+    last["out1"] = row.gate("NB", 0.74, 0.56)
+    last["right"] = row.diff("VSS", "VDD")
 
-    first = chain[0]
-    right = row.place(align=(first["input"], last["c4"]))
-    sites = -(-round(right / cell.rules.site_width, 6) // 1)
-    cell.frame(int(sites))
+    right = row.place(align={last["z"]: 0.0})
+    cell.frame(row.sites(right))
     row.draw_devices()
 
-    for stage in chain:
-        # supplies
-        row.strap(stage["c2"], "nmos", "rail")
-        row.strap(stage["c0"], "pmos", "rail")
-        row.strap(stage["c2"], "pmos", "rail")
+    # HEIGHTS
+    nb_low = row.track(3)  # NAND output from the NMOS side
+    o_low = row.track(4)  # stage output from the NMOS side
+    bus = row.track(5)  # A
+    r = cell.rules
+    upper = r.snap_up(bus + row.pin_width / 2 + r.metal1_space + row.contact_pad / 2)  # both from the PMOS side
 
-        # NAND output to the inverter
-        row.strap(stage["c0"], "nmos", "L")
-        row.wire("L", stage["c0"], stage["c1"])
-        row.vertical(stage["c1"], "L", stage["c1"].pmos_strap[1])
-        row.wire("H", stage["c1"], stage["inverter"])
-        row.poly_contact(stage["inverter"], "H")
-
-        # stage output
-        c3 = stage["c3"]
-        row.vertical(c3, c3.nmos_strap[0], c3.pmos_strap[1])
-
-        # reset input from the A bus
-        row.poly_contact(stage["reset"], "M")
-        row.via(stage["reset"], "M")
-        row.landing(stage["reset"], "M", "down")
-
-    # INNER OUTPUTS TO THE NEXT INPUT
-    for stage, following in zip(chain, chain[1:]):
-        row.poly_contact(following["input"], "M")
-        row.wire("M", stage["c3"], following["input"])
-
-    # LAST STAGE
-    for column in ("c2", "c3", "c5", "c7"):
+    # SUPPLIES
+    for stage in chain + [last]:
+        row.strap(stage["supply"], "nmos", "rail")
+        row.strap(stage["supply"], "pmos", "rail")
+        row.strap(stage["nand_n"], "pmos", "rail")
+    for column in ("left", "right"):
         row.strap(last[column], "nmos", "rail")
-    for column in ("c1", "c3", "c5", "c7"):
         row.strap(last[column], "pmos", "rail")
-    row.vertical(last["c0"], last["c0"].nmos_strap[0], last["c0"].pmos_strap[1])
-    row.strap(last["c2"], "pmos", "H")
-    row.wire("H", last["c0"], last["out0"])
-    row.poly_contact(last["out0"], "H")
-    row.poly_bridge(last["out0"], last["out3"], "H")
-    for column in ("reset", "reset2"):
-        row.poly_contact(last[column], "M")
-        row.via(last[column], "M")
-        row.landing(last[column], "M", "down")
 
-    # The previous output crosses the NB column of the last stage on Metal2.
-    previous = chain[-1]["c3"]
-    row.via(previous, "L")
-    row.poly_contact(last["input"], "L")
-    row.via(last["input"], "L")
-    row.landing(last["input"], "L", "up")
-    row.metal2("L", previous, last["input"])
+    # The NMOS and PMOS halves of each NAND and stage output meet only in the poly of the gate they
+    # drive, because the A bus runs between them.
+    for stage in chain:
+        row.strap(stage["nand_n"], "nmos", nb_low)
+        row.strap(stage["nand_p"], "pmos", upper)
+        low_x = row.poly_contact(stage["inverter"], nb_low, -row.clear_offset)
+        high_x = row.poly_contact(stage["inverter"], upper, -row.clear_offset)
+        row.wire(nb_low, stage["nand_n"], low_x)
+        row.wire(upper, stage["nand_p"], high_x)
+        row.strap(stage["output"], "nmos", o_low)
+        row.strap(stage["output"], "pmos", upper)
 
-    # Z
-    for column in ("c4", "c6"):
-        row.vertical(last[column], last[column].nmos_strap[0], last[column].pmos_strap[1])
-    row.wire("L", last["c4"], last["c6"])
-    row.pin_bar("Z", last["c4"], "L", "M")
+    # STAGE OUTPUTS TO THE NEXT INPUT
+    for stage, following in zip(chain, chain[1:] + [last]):
+        low_x = row.poly_contact(following["input"], o_low)
+        high_x = row.poly_contact(following["input"], upper, -row.clear_offset)
+        row.wire(o_low, stage["output"], low_x)
+        row.wire(upper, stage["output"], high_x)
 
-    # A PIN AND BUS
-    row.poly_contact(first["input"], "M")
-    row.pin_bar("A", first["input"], "M", "H")
-    row.via(first["input"], "M")
-    # The bus is part of pin A, so that a router can land on it as well as on the Metal1 bar.
-    row.metal2("M", first["input"], last["reset2"], pin="A")
+    # LAST STAGE NAND TO THE OUTPUT FINGERS
+    row.strap(last["nand_n"], "nmos", nb_low)
+    row.strap(last["nand_p"], "pmos", upper)
+    row.strap(last["nand_p2"], "pmos", upper)
+    low_x = row.poly_contact(last["out0"], nb_low, -row.pin_offset)
+    high_x = row.poly_contact(last["out0"], upper, -row.pin_offset)
+    row.wire(nb_low, last["nand_n"], low_x)
+    row.wire(upper, last["nand_p"], high_x)
+    row.poly_bridge(last["out0"], last["out1"], o_low)
+    row.pin_strap("Z", last["z"])
+
+    # A BUS AND PIN
+    # Each A contact leans toward its input gate, so that its pad clears the inverter's upper pad corner to
+    # corner (Gat.b).
+    rise = upper - bus - row.poly_pad
+    apart = 2 * row.contact_step - row.clear_offset - row.poly_pad
+    lean = -r.snap_up(max(0.0, math.sqrt(r.gate_space ** 2 - rise ** 2) - apart))
+    first = chain[0]["input"]
+    row.poly_contact(first, bus)
+    for stage in chain + [last]:
+        row.poly_contact(stage["reset"], bus, lean)
+    row.poly_contact(last["reset2"], bus, lean)
+    row.pin_bus("A", bus, first, last["reset2"])
     return cell
 
 

@@ -8,80 +8,77 @@ NAME = "sbd_pc_1"
 def draw(rules=None):
     cell = Cell(NAME, rules)
     row = Row(cell)
+    r = cell.rules
 
     # ACK INVERTER
-    c0 = row.diff("ACKN", "ACKN")
-    ack = row.gate("ACK", 0.42, 0.64)
-    c1 = row.diff("VSS", "VDD")
+    ack_out = row.diff("ACKN", "ACKN")
+    ack = row.gate("ACK", 0.74, 0.74)
+    ground = row.diff("VSS", "VDD", nmos_place="low", pmos_place="high", nmos_contacts=1)
+
+    # SET AND CLEAR STACK, REQ NEXT TO Y SO THAT ITS SOURCE STARTS DISCHARGED
+    enable = row.gate("ACKN", 0.74, 0.60)
+    row.space()
+    y_upper = row.diff(None, "Y")
+    clear = row.gate("RN", 0.74, 0.60)
+    n1_left = row.diff("N1", "VDD", nmos_place="low", pmos_place="high", nmos_contacts=1)
+    request = row.gate("REQ", 0.74, 0.30)
+    y_lower = row.diff("Y", None, nmos_place="high", nmos_contacts=1)
+    feedback = row.gate("PC", 0.74, 0.30)
+    n1_right = row.diff("N1", "Y", nmos_place="low", nmos_contacts=1)
     row.gap()
 
-    # SET AND CLEAR NETWORK
-    c2 = row.diff("N2", "VDD")
-    req = row.gate("REQ", 0.50, 0.84)
-    c3 = row.diff("VSS", None)
-    feedback = row.gate("PC", 0.50, 0.84)
-    c4 = row.diff("N2", "Y")
-    ackn = row.gate("ACKN", 0.50, 0.64)
-    c5 = row.diff(None, "VDD")
-    clear = row.gate("RN", 0.50, 0.64)
-    c6 = row.diff("Y", "Y")
-    row.gap()
+    # OUTPUT INVERTER
+    supply = row.diff("VSS", "VDD", nmos_place="low", pmos_place="high", nmos_contacts=1, pmos_contacts=2)
+    output = row.gate("Y", 0.74, 1.12)
+    pc = row.diff("PC", "PC")
 
-    # OUTPUT, TWO FINGERS
-    c7 = row.diff("VSS", "VDD")
-    out0 = row.gate("Y", 0.37, 0.56)
-    c8 = row.diff("PC", "PC")
-    out1 = row.gate("Y", 0.37, 0.56)
-    c9 = row.diff("VSS", "VDD")
-
-    right = row.place(align=(ack, req, clear, c8))
-    sites = -(-round(right / cell.rules.site_width, 6) // 1)
-    cell.frame(int(sites))
+    # The RN and REQ pins sit one track apart, so RN takes whatever offset that leaves it.
+    request_offset = -row.pin_offset
+    clear_offset = request_offset + 2 * row.contact_step - r.track_pitch_x
+    right = row.place(align={ack: row.pin_offset, clear: clear_offset, request: request_offset, pc: 0.0})
+    cell.frame(row.sites(right))
     row.draw_devices()
 
+    # HEIGHTS
+    low = row.track(3)  # PC back to its gate, and the lower pin landings
+    middle = row.track(4)  # input contacts
+    high = row.track(5)  # Y
+    enable_level = r.snap_up(middle + row.poly_pad + r.gate_space)  # ACKN, clear of the ACK contact below it
+    n1_level = sum(n1_left.nmos_strap) / 2
+
     # SUPPLIES
-    for column in (c1, c3, c7, c9):
+    for column in (ground, supply):
         row.strap(column, "nmos", "rail")
-    for column in (c1, c2, c5, c7, c9):
+    for column in (ground, n1_left, supply):
         row.strap(column, "pmos", "rail")
 
     # ACKN
-    row.vertical(c0, c0.nmos_strap[0], c0.pmos_strap[1])
-    row.via(c0, "L")
-    row.poly_contact(ackn, "L")
-    row.via(ackn, "L")
-    row.landing(ackn, "L", "up")
-    row.metal2("L", c0, ackn)
+    row.join(ack_out)
+    enable_x = row.poly_contact(enable, enable_level, -row.clear_offset)
+    row.wire(enable_level, ack_out, enable_x)
 
-    # N2
-    row.strap(c2, "nmos", "L")
-    row.strap(c4, "nmos", "L")
-    row.wire("L", c2, c4)
+    # N1
+    row.wire(n1_level, n1_left, n1_right)
 
     # Y
-    row.strap(c4, "pmos", "H")
-    row.vertical(c6, c6.nmos_strap[0], c6.pmos_strap[1])
-    row.wire("H", c4, c6)
-    row.poly_contact(out0, "L")
-    row.poly_bridge(out0, out1, "L")
-    row.wire("L", c6, out0)
+    row.strap(y_upper, "pmos", high)
+    row.strap(y_lower, "nmos", high)
+    row.strap(n1_right, "pmos", high)
+    row.wire(high, y_upper, supply)
+    row.vertical(supply, middle, high)
+    output_x = row.poly_contact(output, middle, -row.pin_offset)
+    row.wire(middle, supply, output_x)
 
     # PC
-    row.vertical(c8, c8.nmos_strap[0], c8.pmos_strap[1])
-    row.pin_bar("PC", c8, "L", "H")
-    row.via(c8, "H")
-    row.poly_contact(feedback, "H")
-    row.via(feedback, "H")
-    row.landing(feedback, "H", "down")
-    row.metal2("H", feedback, c8)
+    row.pin_strap("PC", pc)
+    feedback_x = row.poly_contact(feedback, middle, row.clear_offset)
+    row.vertical(feedback_x, low, middle)
+    row.wire(low, feedback_x, pc)
 
-    # INPUTS
-    row.poly_contact(ack, "M")
-    row.pin_bar("ACK", ack, "M", "H")
-    row.poly_contact(req, "M")
-    row.pin_bar("REQ", req, "M", "H")
-    row.poly_contact(clear, "M")
-    row.pin_bar("RN", clear, "L", "M")
+    # INPUT PINS
+    for gate, offset in ((ack, row.pin_offset), (clear, clear_offset), (request, request_offset)):
+        x = row.poly_contact(gate, middle, offset)
+        row.pin_bar(gate.net, x, low, middle)
     return cell
 
 

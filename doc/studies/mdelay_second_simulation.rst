@@ -39,7 +39,7 @@ which is N times the inner stage delay with two corrections, (first - inner) for
 Results
 -------
 
-We ran ``python benches/mdelay_stages.py --corner tt`` and ``--corner ss`` on the schematic of ``sbd_mdelay4_1`` (N = 4).
+We ran ``python -m benches.mdelay_stages --corner tt`` and ``--corner ss`` on the schematic of ``sbd_mdelay4_1`` (N = 4) as redrawn on 2026-12-19, with a 0.56 um inverter PMOS and the last stage of its datasheet.
 
 .. list-table:: Stages alone
    :header-rows: 1
@@ -51,17 +51,17 @@ We ran ``python benches/mdelay_stages.py --corner tt`` and ``--corner ss`` on th
      - first correction (ps)
      - last correction (ps)
    * - tt
-     - 82.7
-     - 73.0
-     - 169.5
-     - +9.7
-     - +96.5
+     - 83.4
+     - 73.8
+     - 160.3
+     - +9.6
+     - +86.5
    * - ss
-     - 121.3
-     - 107.6
-     - 266.9
+     - 122.4
+     - 108.7
+     - 248.1
      - +13.7
-     - +159.3
+     - +139.4
 
 .. list-table:: Estimate against the bench
    :header-rows: 1
@@ -73,41 +73,41 @@ We ran ``python benches/mdelay_stages.py --corner tt`` and ``--corner ss`` on th
      - Difference
    * - tt
      - ``trigger_ps``
-     - 398.4
-     - 378.5
-     - +5.2%
+     - 391.2
+     - 376.5
+     - +3.9%
    * - tt
      - ``stage_ps``
-     - 73.0
-     - 67.2
-     - +8.6%
+     - 73.8
+     - 68.9
+     - +7.0%
    * - tt
      - ``reset_ps``
-     - 80.9
-     - 81.0
-     - -0.2%
-   * - ss
-     - ``trigger_ps``
-     - 603.5
-     - 602.8
-     - +0.1%
-   * - ss
-     - ``stage_ps``
-     - 107.6
-     - 108.7
+     - 85.8
+     - 86.7
      - -1.0%
    * - ss
+     - ``trigger_ps``
+     - 588.0
+     - 595.3
+     - -1.2%
+   * - ss
+     - ``stage_ps``
+     - 108.7
+     - 111.3
+     - -2.3%
+   * - ss
      - ``reset_ps``
-     - 118.7
-     - 119.0
-     - -0.2%
+     - 125.9
+     - 127.3
+     - -1.1%
 
-The inner stage alone is slower than in the chain at tt because its input ramp (50 ps) is slower than the edge that the previous stage makes inside the chain (N2 rises in 23 ps at tt and 35 ps at ss, 20% to 80%). The last stage is the largest term, because its NAND drives an output inverter with 2.7 um of gate and the inverter drives the 20 fF load.
+The inner stage alone is slower than in the chain at tt because its input ramp (50 ps) is slower than the edge that the previous stage makes inside the chain. The last stage is the largest term, because its NAND drives an output inverter with 2.4 um of gate and the inverter drives the 20 fF load.
 
 The test ``tests/test_benches_mdelay.py`` runs the same comparison at tt on every landing (about 5 s).
 
 Not covered
 -----------
 
-- The stages alone are simulated on the schematic only. The extracted netlist is flat, so a stage cannot be cut out of it. ``signoff sim signoff/sg13g2_sbd.toml mdelay_edges``, which runs the deck on the extracted netlist, gave 420.8, 83.6 and 79.3 ps at tt and 683.5, 124.1 and 130.6 ps at ss (trigger, reset, stage), with ratios of 1.05 and 0.95.
+- The stages alone are simulated on the schematic only. The extracted netlist is flat, so a stage cannot be cut out of it. ``signoff sim signoff/sg13g2_sbd.toml mdelay_edges``, which runs the deck on the extracted netlist, gave 406.5, 84.2 and 79.8 ps at tt and 650.9, 124.1 and 130.7 ps at ss (trigger, reset, stage) in the sign-off run of 2026-12-19, with ratios of 1.06 and 0.95.
 - The comparison does not cover other loads or input ramps than the bench's.
