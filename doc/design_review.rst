@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before any design work by reviewers who had not worked on the plan and had only the requirements and the plan to go on. They worked concrete cases through it with the kit's models in ngspice (one of them in OpenROAD), and each finding below comes with the case that failed. Every finding led to a change of the plan, without easing any requirement.
 
-The parts built in this issue are the row template, the rule table, SBD_PC, MDelay, the characteriser, the ``mdelay_edges`` bench and its fault. Where the covering part is not built yet, the last column names the part that will carry it and its item in the order of work.
+The parts built so far are the row template, the rule table, the dense drawing helpers, SBD_PC, MDelay, the characteriser, the ``mdelay_edges`` bench and its fault, and the comparison with kit cells. Where the covering part is not built yet, the last column names the part that will carry it and its item in the order of work.
 
 Design review of the architecture
 ---------------------------------
@@ -21,47 +21,47 @@ Design review of the architecture
      - OpenROAD's ``remove_buffers`` deletes MDelay, whose Liberty function is a buffer. CK then follows REQ, the latches take precharged zeros and the wrapper deadlocks.
      - high
      - All instances of the block netlist are set dont_touch ahead of the first resizer step, and the flow runs without timing-driven placement, port buffering or timing repair. The block benches use the routed netlist with its SPEF.
-     - Test of the routed netlist against the generated one, instance by instance, and signoff ``routed``, with the first routed block (order of work item 2)
+     - Test of the routed netlist against the generated one, instance by instance, and signoff ``routed``, with the first routed block (order of work item 3)
    * - D2
      - TSPC latch nodes float in ordinary idle time. A stored value was lost after 2.4 to 15 us at ss and after about 40 us at tt.
      - medium
      - The latch is made pseudo-static, with weak feedback holding each floating node.
-     - ``latch_hold`` and the 20 us stall of ``handshake``, with the TSPC latch (item 2)
+     - ``latch_hold`` with the TSPC latch (item 4), and the 20 us stall of ``handshake`` with the wrapper's matching (item 6)
    * - D3
      - The margin was taken from PC, one loaded C-element after REQ. Measured from REQ it can be zero or negative, so D settles after CK and the wrapper hangs on the slowest vector.
      - medium
      - T2 and the ``matching`` figure are taken from REQ (REQ to CK, less the slowest REQ to D, less setup).
-     - ``matching`` and the MDelay one-stage-short fault (item 4)
+     - ``matching`` and the MDelay one-stage-short fault (item 6)
    * - D4
      - D to LACK arcs were not planned, although LACK falls when D precharges with CK high. ADD3 cannot be judged while its inputs move with PC high.
      - medium
      - D to LACK arcs with ``when`` conditions. ADD3 logic is checked only on vectors whose inputs change while PC is low, and ``add3_constraints`` checks its setup and hold.
-     - Signoff ``liberty``, ``logic`` and ``arcs`` with the latch (item 2), ``add3_constraints`` with ADD3 (item 3)
+     - Signoff ``liberty``, ``logic`` and ``arcs`` with the latch (item 4), ``add3_constraints`` with ADD3 (item 5)
    * - D5
      - Reset of a fast-reset chain takes about one stage delay for any length, so reset over triggering falls as 1/N. A limit of 0.25 failed a sound two-stage MD_PC, which gave 0.41 to 0.48.
      - high
      - Each MDelay and MD_PC cell must reset within 1.5 times the triggering delay of a single stage, both taken from one run.
-     - ``mdelay_edges`` and the fast-reset-cut fault, built in this issue for MDelay. MD_PC joins the bench in item 4.
+     - ``mdelay_edges`` and the fast-reset-cut fault, built for MDelay. MD_PC joins the bench in item 6.
    * - D6
      - The ORFS platform's track file puts Metal2 on a 0.42 um pitch in x and Metal1 and Metal3 on 0.48 um in y, the transpose of the cells' pin grid.
      - low
      - The flow is given our own track file, with the vertical layers on a 0.48 um pitch in x and the horizontal ones on 0.42 um in y.
-     - Detailed routing with no violations in signoff ``routed``, with the first routed block (item 2)
+     - Detailed routing with no violations in signoff ``routed``, with the first routed block (item 3)
    * - D7
      - With Din=Dout detection tied high, ACK still came late enough after Q settled that Q sampled at ACK was right, so ``handshake`` passed with the fault.
      - high
      - For each bit that changes, ``handshake`` also requires LACK to rise only after Q has crossed 90%. With the fault planted this figure is -28 ps at tt and -50 ps at ss.
-     - ``handshake`` and the Din=Dout fault (item 2)
+     - ``handshake`` and the Din=Dout fault, with the wrapper's matching (item 6)
    * - D8
      - A node with no keeper lost only 0.2% (tt) and 1.8% (ss) of VDD in 1 us, so a 0.9 VDD limit would have seen the fault only where charge sharing did most of the work.
      - medium
      - The hold lasts 10 us after the worst charge-sharing vector, with a limit of 0.95 VDD. At ss the unkept node ended between 0.66 and 0.83 VDD and the kept one at 1.00 VDD.
-     - ``add3_hold`` and the keeper-removed fault, with ADD3 (item 3)
+     - ``add3_hold`` and the keeper-removed fault, with ADD3 (item 5)
    * - D9
      - A 2.507 ns CK edge with D and Q both 0 pushed Q up to 1.21 V (tt) and 0.60 V (ss), dropping LACK and passing a false 1, although the Liberty table still covered that slew.
      - medium
      - CK has a 0.5 ns ``max_transition``, where its index stops. The characteriser also runs the unchanged-data vector at that slew.
-     - The characteriser's test at the top CK slew and signoff ``arcs``, with the TSPC latch (item 2)
+     - The characteriser's test at the top CK slew and signoff ``arcs``, with the TSPC latch (item 4)
    * - D10
      - Simulating the 2,000-transistor block at about 7 core-seconds per ns needs about 108 core-minutes for 136 pairs at two corners, and one ss run exceeds a bench time-out.
      - high
@@ -98,17 +98,17 @@ A second review of the plan raised three more cases.
      - Just-in-time D gives a false LACK. The stored S2 is 0 and the new S2 is 1 on the slowest path, the other bits unchanged. T2 lets CK rise one setup time and a small margin after D, while the D == Q comparator still shows the old equality for its own delay. CK and equal are both high, all four LACK are high, SBD_ACK can set before Q changes, and INC3 may evaluate a stale S2.
      - high
      - In T2 and the matching row, subtract the larger of the latch setup and the delay from D to the comparator going unequal. Check with the slowest vectors that LACK of a changing bit stays low until Q has changed.
-     - Not built yet. It comes with the TSPC latch and the matching row (items 2 and 4).
+     - The locked ``matching_margin`` row now has this definition. Not built yet. It comes with the TSPC latch and the matching row (items 4 and 6), and stands on the pending list as ``sg13g2_sbd:spec:matching_margin``.
    * - R2
      - No bench checks that MD_PC outlasts the precharge it stands in for (T3). If MD_PC triggers in 150 ps at ss while the S2 dynamic node needs 250 ps, and the environment answers ACK at once, PC rises on a partly charged node and a false 1 is latched. No row fails, because ``handshake`` holds REQ high for 20 us.
      - high
      - A gated row at both corners for the ADD3 wrappers and the INC3 chain with routed loads. PC falling to PCDONE, less the slowest precharge, must be greater than 0.
-     - Not built yet. It comes with MD_PC (item 4).
+     - The locked ``precharge_margin`` row (D15). Not built yet. It comes with MD_PC (item 6), and stands on the pending list as ``sg13g2_sbd:spec:precharge_margin``.
    * - R3
      - The matching margin is gated at an unstated REQ slew. REQ starts MDelay and SBD_PC, two gates with different switching thresholds. At a 1.263 ns transition (about 1.95 ps per mV at 1.08 V) a 50 mV threshold difference moves the margin by about 97 ps, more than the target margin.
      - medium
      - State a maximum REQ transition at the wrapper and block pins, and gate the least margin over the fastest and slowest permitted REQ edges at both corners.
-     - Wrong in sign for our cells. MDelay's A switches at 54.7% of VDD and SBD_PC's REQ at 51.1%, and A also sits in every stage's NMOS stack, so a slow REQ delays CK more than PC. From an 18.6 ps to a 1.263 ns edge the margin grows by 143 ps at tt and 124 ps at ss (schematic, 20 fF loads, ``benches/req_slew.py``, the study of the REQ edge rate). The fastest edge is the worst case. The maximum REQ transition is now set by MDelay A (96.6 ps, finding F1 below), and the ``matching`` row will still run both ends of the range (pending row ``brief:rule:R3`` until it exists).
+     - Wrong in sign for our cells. MDelay's A switches at 54.7% of VDD and SBD_PC's REQ at 51.1%, and A also sits in every stage's NMOS stack, so a slow REQ delays CK more than PC. From an 18.6 ps to a 1.263 ns edge the margin grows by 143 ps at tt and 124 ps at ss (schematic, 20 fF loads, ``benches/req_slew.py``, the study of the REQ edge rate). The fastest edge is the worst case. The maximum REQ transition is now set by MDelay A (96.6 ps, finding F1 below), and the locked ``matching_margin`` row runs both ends of the range (pending row ``sg13g2_sbd:spec:matching_margin`` until it exists).
 
 Review of the first two cells
 -----------------------------
@@ -128,7 +128,7 @@ The departures of the first two cells from the plan were reviewed by a reviewer 
      - The reset-edge limit of MDelay held only for a sharp A. A falling A of 157 ps (20-80%) gave a reset of 1.52 times one stage at tt, and 253 ps gave 1.57 at ss. At the Liberty ``max_transition`` of 1.263 ns the ratio was 2.10 at tt.
      - medium
      - A of ``sbd_mdelay4_1`` has a ``max_transition`` of 96.6 ps, its table index ends there, and ``mdelay_edges`` also runs A at that edge. The block must drive each REQ within it.
-     - ``mdelay_reset_ratio_slow_edge`` (1.28 at tt, 1.11 at ss), OpenSTA's slew check on the routed block (pending row ``brief:block:req_drive``)
+     - ``mdelay_reset_ratio_slow_edge`` (1.27 at tt, 1.11 at ss on the dense layout, sign-off run of 2026-12-19), the block timing check on the routed block (pending row ``brief:block:req_drive``, D13)
    * - F2
      - RN released 100 ps after REQ rises delays PC by 88 ps at tt, more than one MDelay stage, so the first result after reset can be latched before ADD3 has evaluated. Nothing checks the order.
      - low
@@ -137,7 +137,7 @@ The departures of the first two cells from the plan were reviewed by a reviewer 
    * - F3
      - Pin A of MDelay offered one via landing, because the cell's own Via1 and Metal2 covered the second track of the pin bar.
      - low
-     - The Metal2 bus of A is drawn as a pin shape of A, which gives 21 landings.
+     - The Metal2 bus of A was drawn as a pin shape of A. Since the dense redraw (G1) the A bus is Metal1 and is itself the pin, and the cell has no Metal2.
      - ``tests/test_lef.py``, which counts the landings of every signal pin on the track grid and fails below two
    * - F4
      - A low pulse of 66 to 74 ps on A (tt) leaves the chain part-reset and gives early Z edges, and a REQ pulse of 170 ps or more latches PC high with no CK. The four-phase protocol rules both out, so only a glitch can cause them.
@@ -146,3 +146,38 @@ The departures of the first two cells from the plan were reviewed by a reviewer 
      - Pending row ``brief:liberty:min_pulse_width``
 
 Among the cases that held were the bench itself (reproduced at 1.054 and 0.951), 20 fF on Z against routed CK wires of 2.3 to 8.1 fF, the complementary networks and power-up of SBD_PC, REQ rising right after ACK falls, Metal2 inside the cells against vertical routes and abutment, and OpenSTA reading both corner libraries.
+
+Review of the change to dense drawing, REQ drive and the locked specification
+-----------------------------------------------------------------------------
+
+The change of plan to a dense template wired in Metal1 and poly, the rule for driving REQ and the locked specification was reviewed by a reviewer who had no part in it and was given the statement of work and the changed plan. The reviewer worked cases from the kit's Liberty tables and short schematic ngspice runs, and found the Metal1-only rule sound for ADD3, the latch and INC3. The density finding G1 was measured on the committed layouts of the first two cells at 4761eea and in separate ngspice decks, and it is the reason for the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The first helpers drew a contacted diffusion column beside every gate, even inside a series stack, and crossed straps on Metal2. The gate pitch was 0.73 um against 0.51 to 0.53 um in the kit's ``sg13g2_o21ai_1`` and ``sg13g2_a21oi_1``. ``sbd_pc_1`` took 17 sites for 14 transistors and MDelay 31 sites, and Metal2 lay over 14 of 17 and 21 of 31 vertical tracks. The REQ to PC rise of ``sbd_pc_1`` was 1.34 times (tt) and 1.39 times (ss) that of the same function built from kit cells.
+     - high
+     - Series devices share an uncontacted diffusion, and a contact column is drawn only where a net leaves the stack. Neighbouring devices on one net share a diffusion, fingers go up to the kit's 0.74 and 1.12 um, and cells are wired in Metal1 and poly. SBD_PC has REQ and PC next to Y in a 0.74 um stack. It is now 10 sites at a 0.51 um gate pitch with a REQ to PC rise of 0.97 (tt) and 0.96 (ss) of the kit version, and MDelay is 21 sites.
+     - ``tests/test_draw.py`` (uncontacted pitch and its rule, Metal2 outside a pin fails with the cell named, no library cell draws Metal2), ``tests/test_lef.py`` (two landings per pin, no Metal2 in the committed LEF), the kit comparison study (``benches/kit_compare.py``)
+   * - D13
+     - The 96.6 ps ``max_transition`` of MDelay A was gated nowhere, and the plan named only REQ. ``routed`` judges DRC and LVS alone and ORFS times at tt only. A REQ net of about 20 fF on ``sg13g2_buf_1`` rises in 90 ps at tt and 140 ps at ss. MD_PC's A is driven from PC through an inverter (129 ps at ss into 12 fF), and the MDelay of INC3 stage 0 sees the INC3 PC (155 ps at ss at 23.4 fF). Each added stage adds about 2 fF to A.
+     - medium
+     - Every net that reaches an A pin is driven to meet its ``max_transition``. The block timing check (``sbd/sta.py``) runs OpenSTA with the kit's and our Liberty at tt and ss on the routed SPEF and fails CI on any ``max_transition`` or ``max_capacitance`` violation. It runs after every place and route and again when a stage count changes.
+     - The block timing check, with the first routed block (item 3) and again with the matching step (item 6). Pending row ``brief:block:req_drive``.
+   * - D14
+     - ``handshake`` needs a whole ADD3 wrapper with MD_PC, which comes two steps after the latch, so its locked rows would stay pending and the Din=Dout fault would have no row that passes without it.
+     - medium
+     - A latch-level row, ``latch_completion.lack_after_q_ps`` at least 0. For every changed bit, with D from a source at its latest and earliest allowed times, LACK rises after Q has crossed 90%. The Din=Dout fault binds to it when the latch lands and to ``handshake`` once the wrapper exists.
+     - ``latch_completion`` and the Din=Dout fault, with the latch (item 4). Pending rows ``sg13g2_sbd:spec:latch_completion`` and ``brief:fault:din_dout_tied_high``.
+   * - D15
+     - (a) ``mdelay_edges`` divided the reset edge by an inner stage, which a two-stage MD_PC lacks. Divided by the skewed last stage, a chain whose second stage has its reset input cut gave 1.14 (tt) and 1.08 (ss), under the 1.5 limit. (b) No bench printed ``precharge_margin.margin_ps``, and T3 named ADD3 only, not the INC3 rails.
+     - medium
+     - (a) The denominator is the triggering delay of an unskewed stage driven by another stage of the same chain, and a chain of fewer than three stages is measured against a replica stage in the bench. (b) ``precharge_margin`` is a bench: PC falling at the gate pin to PCDONE rising, less the slowest precharge of every ADD3 output and INC3 rail, on routed loads, at tt and ss.
+     - (a) ``mdelay_edges`` divides by the third stage of ``sbd_mdelay4_1``, driven by the second (1.06 at tt, 0.95 at ss, sign-off run of 2026-12-19). The replica stage and the cut two-stage case come with MD_PC (item 6, pending row ``brief:bench:mdelay_edges:md_pc``). (b) ``precharge_margin``, with item 6, pending row ``sg13g2_sbd:spec:precharge_margin``.
