@@ -10,7 +10,7 @@ CELLS = $(shell $(PY) -c 'import tomllib; print(" ".join(tomllib.load(open("cell
 export PDK = ihp-sg13g2
 
 .NOTPARALLEL:
-.PHONY: setup environment kit cells extract lib datasheets views update test signoff check clean
+.PHONY: setup environment kit cells extract lib datasheets views update compare test signoff check clean
 
 # PYTHON ENVIRONMENT
 setup: .venv/installed
@@ -62,6 +62,11 @@ update:
 		echo "cp $$sheet cells/$$cell/datasheet.rst"; \
 		cp $$sheet cells/$$cell/datasheet.rst || exit 1; \
 	done
+
+# STUDIES
+# The kit comparison runs on the schematics and rewrites its section of each datasheet.
+compare: environment kit
+	$(PY) -m benches.kit_compare --work build/kit_compare --write-datasheets
 
 # CHECKS
 test: environment

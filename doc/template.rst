@@ -66,7 +66,7 @@ Pins
 Device rows and wiring
 ----------------------
 
-The drawing helpers (``sbd/draw.py``) place every transistor in one of two rows and wire it on three horizontal tracks between them. The positions below are derived from the rule table when a cell is drawn, so a change in the table moves them.
+The drawing helpers (``sbd/draw.py``) place every transistor in one of two rows, with one poly column for the NMOS and the PMOS gate of each input. The positions below are derived from the rule table when a cell is drawn, so a change in the table moves them.
 
 .. list-table::
    :header-rows: 1
@@ -76,22 +76,29 @@ The drawing helpers (``sbd/draw.py``) place every transistor in one of two rows 
      - Value
      - Set by
    * - NMOS row
-     - Activ from y = 0.48 um, fingers up to 0.50 um wide
-     - pSD.j from the tap implant
+     - Activ from y = 0.48 um, fingers up to 0.74 um wide
+     - pSD.j from the tap implant, the kit's ``_1`` cells
    * - PMOS row
-     - Activ up to y = 3.30 um, fingers up to 0.93 um wide
-     - pSD.i below the pSD edge
-   * - Wiring tracks L, M, H
-     - y = 1.26, 1.68 and 2.10 um, on the 0.42 um routing grid
-     - M1.b and Cnt.e from the widest fingers
-   * - Gate to diffusion column
-     - 0.365 um
-     - a via pad beside a Metal1 strap (V1.c, M1.b)
+     - Activ up to y = 3.30 um, fingers up to 1.12 um wide
+     - pSD.i below the pSD edge, the kit's ``_1`` cells
+   * - Gate to contacted diffusion
+     - 0.255 um, a gate pitch of 0.51 um
+     - Gat.a, Cnt.f, Cnt.a
+   * - Gate to shared diffusion
+     - 0.155 um, a gate pitch of 0.31 um
+     - Gat.a, Gat.b
    * - Diffusion break
      - 0.51 um between contact columns
-     - Act.b and Cnt.c
+     - Act.b, Cnt.c
+   * - Cell edge to the first contact column
+     - 0.26 um
+     - pSD.c with the pSD overhang
    * - Pin columns
      - moved right onto the 0.48 um grid
      - the router's vertical tracks
 
-Gates of one column are common to both rows. Each contact column carries a vertical Metal1 strap, and a net that must cross a strap runs on Metal2 along one of the three tracks, with Via1 at both ends. Such Metal2 is short and horizontal, and the LEF reports it as an obstruction. Input pins are vertical Metal1 bars 0.21 um wide over two tracks, and output pins are the full-height strap of the output column, widened in the same way. Where an input net runs along the cell on Metal2 (A of MDelay), that Metal2 is drawn as a pin shape too, so that the cell's own Via1 does not take the landing of a pin track. A test counts the via landings of every signal pin in the committed LEF and requires two.
+Series devices share an uncontacted diffusion, and a contact column is drawn only where a net leaves the stack. Neighbouring devices on one net share a diffusion. A column that is contacted on either row sets the contacted pitch. Where two devices of one diffusion differ in width, the step is kept Gat.d clear of the narrower device's gate, and the contacts lie inside the narrower device.
+
+Cells are wired in Metal1 and poly only, as 83 of the kit's 84 cells are, so that Metal2 is left to the router. ``sbd/build.py`` refuses a cell that draws Metal2 outside a pin shape and names the cell. The tunable buffer's VREF will be the one Metal2 pin. Each contact column carries a Metal1 strap over its contacts, and the strap is run up or down only as far as its net needs. Horizontal wires run between the rows on the 0.42 um tracks (y = 1.26, 1.68 and 2.10 um) or at heights that each cell script derives from the rule table. A net that must cross another net's strap crosses under it in poly, often in the gate that it drives, with a contact on each side. Where a strap stands beside a gate, the gate's contact pad is moved along the row (by 0.085 to 0.115 um) to clear it.
+
+Input pins are vertical Metal1 bars 0.21 um wide over two tracks, each on a 0.48 um grid column. An output pin is the full strap of its column at 0.21 um, and an input that feeds many gates inside the cell (A of MDelay) is a horizontal Metal1 bus 0.21 um high. A test counts the via landings of every signal pin in the committed LEF and requires two, and another finds no Metal2 or Via1 in it.

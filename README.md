@@ -2,7 +2,7 @@
 
 `sg13g2_sbd` is a small standard-cell library for IHP SG13G2. It rebuilds the semi-bundled delay (SBD) wrapper and the domino datapath of Yang and Brunvand, "Using Dynamic Domino Circuits in Self-Timed Systems" (GLSVLSI 2003), as cells that abut `sg13g2_stdcell` on its 3.78 um row and run at 1.2 V on thin-oxide devices. Every cell is drawn by a `klayout.db` script from one rule table and characterised with ngspice on its own extracted netlist at the typical and slow corners. The paper's example block, a 12-bit self-timed adder of ADD3 and INC3 stages, is planned and not built. Our main concern is that each matched delay tracks the logic it stands in for.
 
-The library so far contains the row template, the rule table, `sbd_pc_1` (SBD_PC generalized C-element) and `sbd_mdelay4_1` (MDelay, a four-stage fast-reset chain). Everything else of the plan stands on the pending list.
+The library so far contains the row template, the rule table, the dense drawing helpers, `sbd_pc_1` (SBD_PC generalized C-element, 10 sites) and `sbd_mdelay4_1` (MDelay, a four-stage fast-reset chain, 21 sites). Both are wired in Metal1 and poly only. A study compares each with the same function built from kit cells, and each datasheet gives the ratios. Everything else of the plan stands on the pending list.
 
 `cells/library.toml` names the layout script of each cell. A parameterised cell has one script for all its sizes, kept in a folder without the size in its name. `cells/sbd_mdelay/layout.py` draws every `sbd_mdelay<N>_1`, with N taken from the cell's `stages` entry in `cells/library.toml`, so `cells/sbd_mdelay4_1/` holds no layout script.
 
@@ -28,6 +28,7 @@ The test command, which CI (`.ci/run`) runs exactly, is `make setup views check`
 | `datasheets` | fills the tables of each `cells/<cell>/datasheet.rst` from the Liberty files into `build/datasheets/`, with each corner's conditions and each pin's limits |
 | `views` | `cells`, `extract`, `lib` and `datasheets` in that order |
 | `update` | copies the rebuilt LEF, Liberty, Verilog and datasheets over the committed ones |
+| `compare` | the kit comparison study at schematic level, which rewrites its section of each datasheet (not run in CI) |
 | `test` | pytest on `tests/` |
 | `signoff` | `signoff run signoff/sg13g2_sbd.toml` |
 | `check` | `test`, then `signoff`, then prints the pending list |
@@ -53,6 +54,8 @@ PyPI packages come from `requirements.txt`, with exact versions. The other tools
 ## Sign-off
 
 Sign-off is `signoff run signoff/sg13g2_sbd.toml` (`make signoff`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, and it is not signed off. `SIGNOFF FAIL` and `SIGNOFF ERROR` exit non-zero and fail CI.
+
+The specification's part of the configuration, `signoff/sg13g2_sbd.limits.toml` (kind, kit, corners and the binding rows), is a copy of the locked file and is never edited here. `signoff/sg13g2_sbd.toml` includes it and adds each corner's Liberty, the benches, our own rows and the faults, and `signoff run` compares the copy with the lock. A locked row whose bench is not built yet stands on the pending list as `sg13g2_sbd:spec:ROW`.
 
 The pending list is `signoff/pending`, one row a line: a key, two or more spaces, and the reason. Keys of signoff's own items start with `sg13g2_sbd:`, and rows for parts of the plan that are not built yet start with `brief:`. A row is removed when its item passes, and no release is cut while a row stands. CI prints the list at the end of every run, whatever happened before.
 
