@@ -1,15 +1,12 @@
 import argparse
-import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from benches.mdelay_stages import CORNERS, KIT, ROOT, StageError, header, simulation_form, spiceinit, subckt
+from benches.mdelay_stages import CORNERS, KIT, ROOT, StageError, read_figures, run, simulation_form, subckt
 
 KIT_CELLS = "libs.ref/sg13g2_stdcell"
 KIT_SPICE = f"{KIT_CELLS}/spice/sg13g2_stdcell.spice"
@@ -260,23 +257,11 @@ def names():
 
 
 def read_measurements(text, wanted, where):
-    """Values of the wanted .meas lines. A missing, failed or garbled line is an error."""
-    values = {}
-    for line in text.splitlines():
-        match = MEASURED.match(line)
-        if not match or match.group(1).lower() not in wanted:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ComparisonError(f"{where}: garbled line '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise ComparisonError(f"{where}: {match.group(1)} = {match.group(2)}")
-        values[match.group(1).lower()] = value
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise ComparisonError(f"{where}: no value for {', '.join(missing)}")
-    return values
+    """Values of the wanted .meas lines. A missing, failed or garbled line is an error; a charge may be negative."""
+    try:
+        return read_figures(text, wanted, where, positive=False)
+    except StageError as error:
+        raise ComparisonError(str(error)) from None
 
 
 def figures(values, arc, vdd, where):
@@ -312,28 +297,15 @@ def measure(study, arc, corner, work, cdl=None, kit_text=None):
     kit_text = kit_text if kit_text is not None else read(kit_root() / KIT_SPICE)
     try:
         title = f"{study.cell} and its kit composite, {arc.name}"
-        text = f"{title}\n{header(corner)}{deck(study, arc, cdl, kit_text)}.end\n"
-        init = spiceinit()
+        body = deck(study, arc, cdl, kit_text)
     except StageError as error:
         raise ComparisonError(f"{where}: {error}") from None
 
-    folder = Path(work) / f"{study.cell}_{arc.source}_{arc.output}_{arc.edge}_{corner}".lower()
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(init.read_text() + "set num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
-    if shutil.which("ngspice") is None:
-        raise ComparisonError(f"{where}: ngspice is not on the PATH")
-
-    # The kit's .spiceinit reads PDK, which may name another kit on this machine.
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    (folder / "ngspice.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ComparisonError(f"{where}: ngspice exit status {done.returncode}, see {folder}/ngspice.out")
-    values = read_measurements(done.stdout, names(), where)
+    name = f"{study.cell}_{arc.source}_{arc.output}_{arc.edge}".lower()
+    try:
+        values = run(name, title, body, corner, work, names(), positive=False)
+    except StageError as error:
+        raise ComparisonError(f"{where}: {error}") from None
     return figures(values, arc, CORNERS[corner][1], where)
 
 

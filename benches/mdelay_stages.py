@@ -133,7 +133,7 @@ def spiceinit():
         raise StageError(str(error)) from None
 
 
-def run(name, title, body, corner, work, names):
+def run(name, title, body, corner, work, names, positive=True):
     folder = Path(work) / f"{name}_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit().read_text() + "set num_threads=1\n")
@@ -148,10 +148,12 @@ def run(name, title, body, corner, work, names):
     (folder / "ngspice.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise StageError(f"{folder}: ngspice exit status {done.returncode}")
-    return read_figures(done.stdout, names, folder)
+    return read_figures(done.stdout, names, folder, positive)
 
 
-def read_figures(text, names, where):
+def read_figures(text, names, where, positive=True):
+    """Values of the named measurements. A missing, failed or garbled line is an error, and so is a value
+    that is not positive, unless positive is False."""
     values = {}
     for line in text.splitlines():
         match = MEASURED.match(line)
@@ -161,7 +163,7 @@ def read_figures(text, names, where):
             value = float(match.group(2))
         except ValueError:
             raise StageError(f"{where}: garbled line '{line.strip()}'") from None
-        if not math.isfinite(value) or value <= 0:
+        if not math.isfinite(value) or (positive and value <= 0):
             raise StageError(f"{where}: {match.group(1)} = {match.group(2)}")
         values[match.group(1).lower()] = value
     missing = [name for name in names if name not in values]

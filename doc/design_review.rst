@@ -108,7 +108,7 @@ A second review of the plan raised three more cases.
      - The matching margin is gated at an unstated REQ slew. REQ starts MDelay and SBD_PC, two gates with different switching thresholds. At a 1.263 ns transition (about 1.95 ps per mV at 1.08 V) a 50 mV threshold difference moves the margin by about 97 ps, more than the target margin.
      - medium
      - State a maximum REQ transition at the wrapper and block pins, and gate the least margin over the fastest and slowest permitted REQ edges at both corners.
-     - Wrong in sign for our cells. MDelay's A switches at 54.7% of VDD and SBD_PC's REQ at 51.1%, and A also sits in every stage's NMOS stack, so a slow REQ delays CK more than PC. From an 18.6 ps to a 1.263 ns edge the margin grows by 143 ps at tt and 124 ps at ss (schematic, 20 fF loads, ``benches/req_slew.py``, the study of the REQ edge rate). The fastest edge is the worst case. The maximum REQ transition is now set by MDelay A (96.6 ps, finding F1 below), and the locked ``matching_margin`` row runs both ends of the range (pending row ``sg13g2_sbd:spec:matching_margin`` until it exists).
+     - Wrong in sign for our cells. MDelay's A switches at 54.8% of VDD and SBD_PC's REQ at 44.5% (redrawn cells, run of 2026-12-19), and A also sits in every stage's NMOS stack, so a slow REQ delays CK more than PC. From an 18.6 ps to a 1.263 ns edge the margin grows by 201 ps at tt and 190 ps at ss (schematic, 20 fF loads, ``benches/req_slew.py``, the study of the REQ edge rate; 143 and 124 ps on the first layout). The fastest edge is the worst case. The maximum REQ transition is now set by MDelay A (96.6 ps, finding F1 below), and the locked ``matching_margin`` row runs both ends of the range (pending row ``sg13g2_sbd:spec:matching_margin`` until it exists).
 
 Review of the first two cells
 -----------------------------

@@ -34,7 +34,7 @@ MACRO sbd_mdelay4_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 9.015 0.6 9.225 3.15 ;
+        RECT 9.015 0.6 9.315 3.15 ;
     END
   END Z
   PIN VDD

@@ -38,7 +38,7 @@ MACRO sbd_pc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.215 0.55 4.425 3.21 ;
+        RECT 4.215 0.55 4.515 3.21 ;
         RECT 3.025 1.18 4.215 1.34 ;
         RECT 3.025 1.34 3.185 1.81 ;
     END

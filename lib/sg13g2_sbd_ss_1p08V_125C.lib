@@ -56,7 +56,7 @@ library (sg13g2_sbd_ss_1p08V_125C) {
       when : "!REQ&!ACK&RN&PC";
     }
     leakage_power () {
-      value : 813.355;
+      value : 813.356;
       when : "!REQ&ACK&!RN&!PC";
     }
     leakage_power () {
@@ -88,14 +88,14 @@ library (sg13g2_sbd_ss_1p08V_125C) {
     pin (REQ) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00165271;
-      rise_capacitance : 0.00165497;
-      fall_capacitance : 0.00165046;
+      capacitance : 0.00165277;
+      rise_capacitance : 0.00165502;
+      fall_capacitance : 0.00165051;
       internal_power () {
         fall_power (passive_energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           values ( \
-            "0.00106594, 0.00106397, 0.00106398, 0.00106516, 0.00106829" \
+            "0.00106594, 0.00106384, 0.00106396, 0.00106516, 0.00106829" \
           );
         }
       }
@@ -103,16 +103,16 @@ library (sg13g2_sbd_ss_1p08V_125C) {
     pin (ACK) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00292861;
-      rise_capacitance : 0.0029283;
-      fall_capacitance : 0.00292891;
+      capacitance : 0.00292867;
+      rise_capacitance : 0.00292835;
+      fall_capacitance : 0.00292899;
     }
     pin (RN) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00186192;
-      rise_capacitance : 0.00186917;
-      fall_capacitance : 0.00185468;
+      capacitance : 0.00186187;
+      rise_capacitance : 0.00186919;
+      fall_capacitance : 0.00185454;
     }
     pin (PC) {
       direction : "output";
@@ -127,22 +127,22 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.142619, 0.255722, 0.436748, 0.623647, 0.934556", \
-            "0.170796, 0.283623, 0.46487, 0.651826, 0.962764", \
-            "0.248418, 0.361889, 0.543518, 0.730726, 1.04187", \
-            "0.316367, 0.43224, 0.614577, 0.80153, 1.1126", \
-            "0.393774, 0.519991, 0.700294, 0.887513, 1.19897" \
+            "0.14283, 0.255852, 0.436908, 0.623822, 0.934705", \
+            "0.171013, 0.283786, 0.465032, 0.651984, 0.962925", \
+            "0.248644, 0.362012, 0.543668, 0.730903, 1.04202", \
+            "0.316631, 0.432421, 0.614754, 0.801708, 1.11278", \
+            "0.394128, 0.520198, 0.700492, 0.887715, 1.19917" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.052198, 0.184147, 0.437037, 0.703346, 1.1479", \
-            "0.0523059, 0.184219, 0.437024, 0.703334, 1.14789", \
-            "0.0576994, 0.185609, 0.437171, 0.703426, 1.1479", \
-            "0.0728486, 0.190419, 0.439507, 0.704483, 1.14793", \
-            "0.100634, 0.201535, 0.443565, 0.708036, 1.15091" \
+            "0.0523045, 0.184467, 0.437286, 0.703597, 1.14809", \
+            "0.0524711, 0.184401, 0.437185, 0.703508, 1.14806", \
+            "0.0578666, 0.185705, 0.437384, 0.703611, 1.14809", \
+            "0.0729751, 0.190589, 0.439668, 0.704648, 1.1481", \
+            "0.100766, 0.201689, 0.443738, 0.708209, 1.15108" \
           );
         }
       }
@@ -155,44 +155,44 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.219142, 0.333206, 0.515239, 0.702489, 1.01367", \
-            "0.253235, 0.367208, 0.549291, 0.736577, 1.04773", \
-            "0.330662, 0.44461, 0.626677, 0.813948, 1.12515", \
-            "0.395157, 0.509084, 0.691218, 0.878534, 1.18973", \
-            "0.484076, 0.598047, 0.780187, 0.967525, 1.27879" \
+            "0.21936, 0.333368, 0.5154, 0.702645, 1.01383", \
+            "0.253453, 0.367353, 0.549445, 0.736738, 1.04789", \
+            "0.330867, 0.444733, 0.626798, 0.814133, 1.1253", \
+            "0.395375, 0.509264, 0.691367, 0.878682, 1.18989", \
+            "0.484295, 0.598206, 0.780348, 0.967689, 1.27894" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0522307, 0.184211, 0.436949, 0.70336, 1.14787", \
-            "0.0521405, 0.184212, 0.437097, 0.703426, 1.14792", \
-            "0.0523234, 0.184249, 0.436966, 0.703367, 1.14787", \
-            "0.052536, 0.184392, 0.437114, 0.703432, 1.1479", \
-            "0.0531619, 0.184541, 0.437044, 0.703367, 1.1479" \
+            "0.0523943, 0.184394, 0.437134, 0.703536, 1.14804", \
+            "0.0522991, 0.184347, 0.437269, 0.703595, 1.14809", \
+            "0.0525407, 0.18413, 0.437245, 0.703571, 1.14809", \
+            "0.0527046, 0.184446, 0.437203, 0.703514, 1.14806", \
+            "0.0533258, 0.184717, 0.437228, 0.703585, 1.1481" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.183077, 0.281943, 0.438008, 0.597982, 0.86332", \
-            "0.216483, 0.31534, 0.471417, 0.631398, 0.896741", \
-            "0.279139, 0.377978, 0.534103, 0.694091, 0.959435", \
-            "0.329761, 0.428562, 0.58473, 0.744757, 1.01012", \
-            "0.396164, 0.494928, 0.651234, 0.811308, 1.07671" \
+            "0.183271, 0.282087, 0.43815, 0.598122, 0.863459", \
+            "0.216678, 0.315474, 0.471564, 0.631541, 0.896881", \
+            "0.279335, 0.378111, 0.534236, 0.694227, 0.959576", \
+            "0.329956, 0.428703, 0.58487, 0.744895, 1.01026", \
+            "0.396358, 0.495072, 0.651375, 0.811449, 1.07686" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0447219, 0.152378, 0.355168, 0.567645, 0.921894", \
-            "0.0446449, 0.15233, 0.355129, 0.567634, 0.921899", \
-            "0.0449335, 0.15253, 0.355213, 0.56764, 0.921877", \
-            "0.0450573, 0.152667, 0.355235, 0.567665, 0.921898", \
-            "0.0456192, 0.152692, 0.355257, 0.567668, 0.921889" \
+            "0.044859, 0.152531, 0.355317, 0.567784, 0.92203", \
+            "0.0447861, 0.152516, 0.355296, 0.567779, 0.922035", \
+            "0.0450586, 0.152596, 0.355329, 0.567787, 0.92203", \
+            "0.0451961, 0.152721, 0.355361, 0.567805, 0.922042", \
+            "0.0457555, 0.152846, 0.355404, 0.567827, 0.922055" \
           );
         }
       }
@@ -205,44 +205,44 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.161938, 0.276014, 0.458029, 0.645306, 0.956468", \
-            "0.1925, 0.306397, 0.488485, 0.675792, 0.986998", \
-            "0.272849, 0.386757, 0.56896, 0.756447, 1.06784", \
-            "0.35078, 0.468822, 0.651282, 0.838622, 1.14994", \
-            "0.451611, 0.580097, 0.762324, 0.949745, 1.26095" \
+            "0.162155, 0.276176, 0.458189, 0.645465, 0.956628", \
+            "0.192718, 0.30656, 0.488648, 0.675949, 0.987159", \
+            "0.273073, 0.386919, 0.569123, 0.756608, 1.068", \
+            "0.351038, 0.469011, 0.651493, 0.838772, 1.15013", \
+            "0.451935, 0.58029, 0.762514, 0.949936, 1.26115" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0522543, 0.184083, 0.437032, 0.703363, 1.14791", \
-            "0.0522362, 0.184177, 0.436988, 0.703336, 1.14789", \
-            "0.0557265, 0.184734, 0.437, 0.70335, 1.14788", \
-            "0.0673275, 0.189499, 0.438593, 0.703794, 1.14793", \
-            "0.0920359, 0.20111, 0.443252, 0.707002, 1.14986" \
+            "0.0524197, 0.184254, 0.4372, 0.70353, 1.14808", \
+            "0.0524014, 0.18436, 0.437145, 0.703513, 1.14805", \
+            "0.0559311, 0.184898, 0.437165, 0.703522, 1.14805", \
+            "0.0675431, 0.189868, 0.438653, 0.703942, 1.14804", \
+            "0.0921765, 0.201273, 0.443422, 0.707168, 1.15001" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.143701, 0.241695, 0.397048, 0.556664, 0.821668", \
-            "0.177834, 0.275662, 0.431144, 0.590797, 0.855821", \
-            "0.281062, 0.378799, 0.53474, 0.694642, 0.959863", \
-            "0.386158, 0.488444, 0.644078, 0.80377, 1.0689", \
-            "0.532616, 0.645216, 0.801239, 0.960684, 1.22515" \
+            "0.143894, 0.241839, 0.397189, 0.556804, 0.821807", \
+            "0.178026, 0.275806, 0.431285, 0.590937, 0.855958", \
+            "0.281255, 0.378941, 0.534881, 0.694784, 0.960005", \
+            "0.386391, 0.488602, 0.644227, 0.803925, 1.06905", \
+            "0.532912, 0.645397, 0.801417, 0.960859, 1.22532" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0435649, 0.151297, 0.354129, 0.566656, 0.920968", \
-            "0.0436421, 0.151412, 0.35416, 0.566642, 0.920947", \
-            "0.0468133, 0.151779, 0.354181, 0.566684, 0.920996", \
-            "0.0615295, 0.157271, 0.355499, 0.567138, 0.921176", \
-            "0.0873359, 0.172234, 0.362442, 0.571092, 0.92317" \
+            "0.0437054, 0.15146, 0.354278, 0.566792, 0.921101", \
+            "0.0437799, 0.151572, 0.354303, 0.566766, 0.921069", \
+            "0.0469187, 0.15191, 0.35432, 0.566823, 0.921134", \
+            "0.0616453, 0.157581, 0.355645, 0.567211, 0.921294", \
+            "0.0874574, 0.172369, 0.362585, 0.571231, 0.923309" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00651362, 0.00697745, 0.00706453, 0.00708205, 0.00709316", \
-            "0.00643351, 0.00686081, 0.00698601, 0.00701391, 0.00702914", \
-            "0.00623664, 0.00659341, 0.00679853, 0.00687103, 0.00692004", \
-            "0.00625058, 0.00651759, 0.0067333, 0.00682956, 0.00690372", \
-            "0.00651419, 0.00664504, 0.00684001, 0.00694318, 0.00703689" \
+            "0.00654016, 0.00700056, 0.00708818, 0.00710581, 0.00711692", \
+            "0.00645425, 0.00688057, 0.00700578, 0.00703335, 0.00704858", \
+            "0.00625725, 0.00661306, 0.00681883, 0.00689155, 0.00693948", \
+            "0.00627031, 0.00653746, 0.00675317, 0.006849, 0.00692424", \
+            "0.00653333, 0.0066647, 0.00685977, 0.00696262, 0.00705633" \
           );
         }
       }
@@ -268,22 +268,22 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0116071, 0.0122167, 0.0124542, 0.0125253, 0.0125726", \
-            "0.0114064, 0.0120115, 0.0122501, 0.0123221, 0.0123692", \
-            "0.0114501, 0.0120421, 0.0122856, 0.0123607, 0.0124113", \
-            "0.0116998, 0.0122701, 0.0125229, 0.0126022, 0.012656", \
-            "0.01234, 0.0128904, 0.0131474, 0.0132342, 0.0132944" \
+            "0.0116273, 0.0122362, 0.0124735, 0.0125447, 0.012592", \
+            "0.011427, 0.0120312, 0.0122698, 0.0123415, 0.0123898", \
+            "0.0114722, 0.0120612, 0.0123057, 0.0123812, 0.0124308", \
+            "0.01172, 0.0122906, 0.0125425, 0.0126227, 0.0126765", \
+            "0.0123607, 0.0129103, 0.0131674, 0.0132536, 0.0133138" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0107134, 0.0113622, 0.0115267, 0.0115686, 0.0115891", \
-            "0.0104777, 0.0111266, 0.0112925, 0.0113345, 0.0113552", \
-            "0.0104748, 0.0111092, 0.0112857, 0.0113316, 0.0113549", \
-            "0.0107165, 0.0113296, 0.011518, 0.0115696, 0.0115972", \
-            "0.011387, 0.0119666, 0.0121768, 0.0122393, 0.0122756" \
+            "0.0107466, 0.0113944, 0.0115584, 0.0116003, 0.011621", \
+            "0.0104932, 0.011141, 0.0113068, 0.0113489, 0.0113694", \
+            "0.0104911, 0.0111248, 0.011301, 0.011347, 0.0113704", \
+            "0.0107328, 0.011345, 0.0115333, 0.0115849, 0.0116126", \
+            "0.011403, 0.011982, 0.012192, 0.0122547, 0.0122909" \
           );
         }
       }
@@ -294,22 +294,22 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00631162, 0.00692723, 0.00716097, 0.00723109, 0.00727804", \
-            "0.00624387, 0.0068256, 0.00707317, 0.00715107, 0.00720214", \
-            "0.00615756, 0.00662818, 0.00690167, 0.00700927, 0.0070898", \
-            "0.00617678, 0.00654621, 0.00682337, 0.00694944, 0.00705168", \
-            "0.00642596, 0.00665757, 0.00690405, 0.00703498, 0.00715677" \
+            "0.00633252, 0.00694732, 0.00718106, 0.00725161, 0.00729856", \
+            "0.0062643, 0.00684796, 0.00709401, 0.00717159, 0.00722374", \
+            "0.00617791, 0.00664827, 0.00692175, 0.00702979, 0.00710924", \
+            "0.00619624, 0.00656598, 0.00684324, 0.00696888, 0.00707112", \
+            "0.00644542, 0.00667733, 0.00692393, 0.0070555, 0.00717729" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00971338, 0.0103865, 0.0105316, 0.0105665, 0.0105828", \
-            "0.00954089, 0.0101816, 0.0103494, 0.0103916, 0.0104123", \
-            "0.00937975, 0.00990988, 0.0101595, 0.0102435, 0.010296", \
-            "0.00949336, 0.00991292, 0.0101892, 0.0103001, 0.0103782", \
-            "0.00997661, 0.0102251, 0.0104946, 0.0106245, 0.0107275" \
+            "0.00973068, 0.0104023, 0.0105473, 0.0105823, 0.0105986", \
+            "0.0095588, 0.0101981, 0.0103659, 0.0104081, 0.0104289", \
+            "0.00939504, 0.00992472, 0.0101743, 0.0102583, 0.0103109", \
+            "0.00950863, 0.00992783, 0.0102043, 0.0103152, 0.0103934", \
+            "0.00999094, 0.0102401, 0.0105096, 0.0106395, 0.0107426" \
           );
         }
       }
@@ -330,9 +330,9 @@ library (sg13g2_sbd_ss_1p08V_125C) {
       clock : true;
       direction : "input";
       max_transition : 0.0966;
-      capacitance : 0.0111164;
-      rise_capacitance : 0.0111229;
-      fall_capacitance : 0.0111099;
+      capacitance : 0.011117;
+      rise_capacitance : 0.0111228;
+      fall_capacitance : 0.0111112;
     }
     pin (Z) {
       direction : "output";
@@ -346,44 +346,44 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.539412, 0.653098, 0.832827, 1.01866, 1.32788", \
-            "0.547324, 0.661043, 0.840774, 1.02661, 1.33582", \
-            "0.556227, 0.669914, 0.849643, 1.03548, 1.34469", \
-            "0.565363, 0.679049, 0.858779, 1.04461, 1.35383", \
-            "0.574726, 0.688413, 0.868142, 1.05398, 1.36319" \
+            "0.540122, 0.653658, 0.833403, 1.01925, 1.32846", \
+            "0.548082, 0.661617, 0.841362, 1.02721, 1.33642", \
+            "0.556985, 0.670491, 0.850232, 1.03607, 1.34529", \
+            "0.566119, 0.679624, 0.859365, 1.0452, 1.35442", \
+            "0.575482, 0.688988, 0.868729, 1.05457, 1.36379" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0402615, 0.167435, 0.41693, 0.680183, 1.11964", \
-            "0.0402308, 0.167403, 0.416927, 0.680187, 1.11964", \
-            "0.0402566, 0.167439, 0.416931, 0.680183, 1.11964", \
-            "0.0402612, 0.167439, 0.416931, 0.680182, 1.11964", \
-            "0.0402579, 0.167439, 0.416931, 0.680182, 1.11964" \
+            "0.0406973, 0.167817, 0.417395, 0.680683, 1.12013", \
+            "0.0407059, 0.167838, 0.417401, 0.680678, 1.12013", \
+            "0.0407243, 0.167936, 0.417422, 0.680671, 1.12012", \
+            "0.0407303, 0.167936, 0.417422, 0.680671, 1.12012", \
+            "0.0407259, 0.167936, 0.417422, 0.680671, 1.12012" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0606462, 0.118001, 0.211869, 0.307568, 0.467157", \
-            "0.0693249, 0.126748, 0.22061, 0.316312, 0.475909", \
-            "0.0780822, 0.13556, 0.229437, 0.325149, 0.484756", \
-            "0.0868131, 0.144344, 0.238248, 0.333966, 0.493593", \
-            "0.0953221, 0.152901, 0.246839, 0.342574, 0.502189" \
+            "0.0609852, 0.118278, 0.212135, 0.307831, 0.46743", \
+            "0.0696598, 0.127024, 0.220873, 0.316576, 0.476175", \
+            "0.0784141, 0.135838, 0.229699, 0.325413, 0.485012", \
+            "0.0871469, 0.144621, 0.238513, 0.33423, 0.493853", \
+            "0.095658, 0.153178, 0.247106, 0.34284, 0.502459" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.016287, 0.0835375, 0.204673, 0.331862, 0.546386", \
-            "0.016314, 0.0835185, 0.204687, 0.331827, 0.546408", \
-            "0.0163166, 0.0834972, 0.204652, 0.33187, 0.546428", \
-            "0.0164559, 0.0835056, 0.204662, 0.331954, 0.546474", \
-            "0.0167422, 0.0834879, 0.204626, 0.331837, 0.546411" \
+            "0.016519, 0.083758, 0.204941, 0.332094, 0.546653", \
+            "0.016555, 0.0837415, 0.204883, 0.332083, 0.546644", \
+            "0.0165584, 0.0837511, 0.204844, 0.332046, 0.546619", \
+            "0.0166869, 0.0837271, 0.204878, 0.332132, 0.546692", \
+            "0.0169533, 0.0837204, 0.204855, 0.33208, 0.546652" \
           );
         }
       }
@@ -393,22 +393,22 @@ library (sg13g2_sbd_ss_1p08V_125C) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0133649, 0.0136972, 0.0138665, 0.0139173, 0.0139497", \
-            "0.0132742, 0.013606, 0.013775, 0.0138254, 0.0138579", \
-            "0.0132078, 0.01354, 0.0137092, 0.0137594, 0.0137917", \
-            "0.0131709, 0.013503, 0.0136722, 0.0137226, 0.0137549", \
-            "0.0131243, 0.0134565, 0.0136256, 0.0136761, 0.0137082" \
+            "0.0134732, 0.013806, 0.0139761, 0.0140274, 0.0140599", \
+            "0.0133377, 0.0136708, 0.0138408, 0.0138913, 0.0139248", \
+            "0.0132691, 0.0136027, 0.0137727, 0.0138231, 0.0138565", \
+            "0.0132324, 0.0135659, 0.0137358, 0.0137863, 0.0138197", \
+            "0.0131854, 0.013519, 0.0136889, 0.0137398, 0.0137721" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0291592, 0.0294744, 0.0294946, 0.0294989, 0.0295008", \
-            "0.0288874, 0.0292121, 0.0292391, 0.0292441, 0.0292466", \
-            "0.0285361, 0.0288717, 0.0289094, 0.0289174, 0.0289213", \
-            "0.0282922, 0.0286348, 0.0286837, 0.0286943, 0.0287", \
-            "0.0280962, 0.0284405, 0.0284988, 0.0285123, 0.0285196" \
+            "0.0292689, 0.029581, 0.0296015, 0.0296055, 0.0296074", \
+            "0.0289146, 0.029238, 0.029265, 0.0292704, 0.0292727", \
+            "0.0285849, 0.0289194, 0.0289574, 0.0289654, 0.0289693", \
+            "0.0283403, 0.0286823, 0.0287315, 0.0287422, 0.0287479", \
+            "0.0281421, 0.0284862, 0.0285448, 0.0285585, 0.0285659" \
           );
         }
       }

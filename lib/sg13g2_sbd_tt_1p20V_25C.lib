@@ -88,14 +88,14 @@ library (sg13g2_sbd_tt_1p20V_25C) {
     pin (REQ) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00169531;
-      rise_capacitance : 0.00170019;
-      fall_capacitance : 0.00169042;
+      capacitance : 0.00169526;
+      rise_capacitance : 0.00170002;
+      fall_capacitance : 0.0016905;
       internal_power () {
         fall_power (passive_energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           values ( \
-            "0.00134547, 0.0013422, 0.00134279, 0.00134345, 0.00134571" \
+            "0.00134666, 0.00134325, 0.00134248, 0.00134364, 0.00134572" \
           );
         }
       }
@@ -103,16 +103,16 @@ library (sg13g2_sbd_tt_1p20V_25C) {
     pin (ACK) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00302659;
-      rise_capacitance : 0.00302623;
-      fall_capacitance : 0.00302694;
+      capacitance : 0.00302657;
+      rise_capacitance : 0.00302622;
+      fall_capacitance : 0.00302692;
     }
     pin (RN) {
       direction : "input";
       max_transition : 1.263;
-      capacitance : 0.00192511;
-      rise_capacitance : 0.00193202;
-      fall_capacitance : 0.00191821;
+      capacitance : 0.00192473;
+      rise_capacitance : 0.00193203;
+      fall_capacitance : 0.00191744;
     }
     pin (PC) {
       direction : "output";
@@ -127,22 +127,22 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0888251, 0.161151, 0.276762, 0.396029, 0.594415", \
-            "0.116453, 0.188466, 0.304347, 0.423722, 0.622172", \
-            "0.174994, 0.2482, 0.364578, 0.483994, 0.68254", \
-            "0.215514, 0.292317, 0.407991, 0.527821, 0.726312", \
-            "0.251281, 0.339552, 0.453664, 0.572371, 0.770789" \
+            "0.0889716, 0.161249, 0.276819, 0.396108, 0.59452", \
+            "0.116589, 0.188567, 0.304442, 0.423819, 0.62227", \
+            "0.175153, 0.248311, 0.364687, 0.484104, 0.682651", \
+            "0.215709, 0.292439, 0.408114, 0.527941, 0.726434", \
+            "0.251528, 0.339694, 0.453801, 0.572508, 0.770926" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0331124, 0.118864, 0.282261, 0.454465, 0.742087", \
-            "0.0333314, 0.118936, 0.282265, 0.454468, 0.742089", \
-            "0.0424967, 0.121547, 0.283377, 0.454773, 0.742117", \
-            "0.0564584, 0.126101, 0.285563, 0.456671, 0.743368", \
-            "0.0765525, 0.138714, 0.288132, 0.458305, 0.745356" \
+            "0.0332426, 0.119083, 0.282255, 0.454556, 0.742163", \
+            "0.0334352, 0.119063, 0.28236, 0.454566, 0.742194", \
+            "0.0426002, 0.121638, 0.283485, 0.454883, 0.742225", \
+            "0.0565408, 0.126174, 0.285675, 0.456783, 0.743478", \
+            "0.0766626, 0.138801, 0.288232, 0.458411, 0.745464" \
           );
         }
       }
@@ -155,44 +155,44 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.136739, 0.209667, 0.325944, 0.445456, 0.644013", \
-            "0.168091, 0.240985, 0.357278, 0.476793, 0.675353", \
-            "0.222184, 0.295065, 0.411322, 0.530886, 0.729487", \
-            "0.266732, 0.339579, 0.455881, 0.575481, 0.774092", \
-            "0.330216, 0.403267, 0.519591, 0.639206, 0.837853" \
+            "0.136876, 0.209768, 0.32604, 0.445553, 0.644111", \
+            "0.168228, 0.241087, 0.357374, 0.47689, 0.675451", \
+            "0.222321, 0.295165, 0.411418, 0.530984, 0.729586", \
+            "0.26687, 0.339679, 0.455974, 0.575576, 0.77419", \
+            "0.330356, 0.403365, 0.519699, 0.639311, 0.837957" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0331413, 0.118781, 0.282283, 0.454496, 0.742098", \
-            "0.033108, 0.118744, 0.282297, 0.454508, 0.742101", \
-            "0.0333381, 0.119027, 0.282112, 0.454475, 0.742039", \
-            "0.0335912, 0.119051, 0.28223, 0.454534, 0.742059", \
-            "0.034522, 0.119356, 0.282156, 0.454487, 0.742051" \
+            "0.0332465, 0.118909, 0.282384, 0.454597, 0.742204", \
+            "0.0332138, 0.118879, 0.282396, 0.454608, 0.742208", \
+            "0.0334442, 0.119132, 0.282224, 0.454574, 0.742155", \
+            "0.0336963, 0.119168, 0.282305, 0.454629, 0.742155", \
+            "0.0346258, 0.119463, 0.282287, 0.454609, 0.742155" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.117714, 0.178228, 0.271882, 0.367602, 0.526285", \
-            "0.145688, 0.206172, 0.299842, 0.395576, 0.554259", \
-            "0.187872, 0.248328, 0.342075, 0.437798, 0.596501", \
-            "0.220298, 0.280734, 0.374478, 0.470272, 0.628968", \
-            "0.261047, 0.321571, 0.415429, 0.511247, 0.669992" \
+            "0.117836, 0.178314, 0.271969, 0.367685, 0.526371", \
+            "0.145809, 0.20626, 0.299927, 0.395659, 0.554345", \
+            "0.187993, 0.248411, 0.342157, 0.437883, 0.596585", \
+            "0.220419, 0.28082, 0.374581, 0.470355, 0.629049", \
+            "0.261168, 0.321659, 0.415514, 0.511331, 0.670078" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0279909, 0.0928705, 0.214754, 0.342768, 0.556221", \
-            "0.0279968, 0.0928988, 0.214752, 0.342779, 0.55622", \
-            "0.0281523, 0.0929671, 0.214761, 0.342784, 0.5563", \
-            "0.0283514, 0.0929505, 0.214781, 0.342898, 0.556335", \
-            "0.0291112, 0.0932619, 0.21486, 0.342836, 0.556253" \
+            "0.028075, 0.0929596, 0.214837, 0.342822, 0.556325", \
+            "0.0280808, 0.0929741, 0.214835, 0.342845, 0.556312", \
+            "0.0282381, 0.0930465, 0.214853, 0.342828, 0.556368", \
+            "0.0284349, 0.0930701, 0.214877, 0.342979, 0.556412", \
+            "0.0291941, 0.093335, 0.214943, 0.342899, 0.556348" \
           );
         }
       }
@@ -205,44 +205,44 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.100845, 0.173808, 0.290081, 0.409587, 0.608141", \
-            "0.128785, 0.201444, 0.317823, 0.437402, 0.636013", \
-            "0.191077, 0.265603, 0.382132, 0.50175, 0.700457", \
-            "0.240685, 0.319556, 0.436062, 0.555928, 0.754423", \
-            "0.298882, 0.388907, 0.505261, 0.62436, 0.822836" \
+            "0.100982, 0.17391, 0.290177, 0.409685, 0.60824", \
+            "0.128922, 0.201546, 0.31792, 0.4375, 0.636112", \
+            "0.191231, 0.265713, 0.382231, 0.501852, 0.700562", \
+            "0.240871, 0.319672, 0.436176, 0.556042, 0.754537", \
+            "0.299115, 0.38904, 0.505389, 0.624488, 0.822964" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0331275, 0.118762, 0.282288, 0.454501, 0.742099", \
-            "0.0331222, 0.118725, 0.282311, 0.454522, 0.742104", \
-            "0.0401585, 0.121228, 0.282856, 0.454623, 0.742079", \
-            "0.0521466, 0.126425, 0.285069, 0.456093, 0.742825", \
-            "0.0727537, 0.139543, 0.289378, 0.458672, 0.744844" \
+            "0.0332322, 0.11889, 0.28239, 0.454602, 0.742206", \
+            "0.0332278, 0.118853, 0.282415, 0.454626, 0.742211", \
+            "0.0402538, 0.121399, 0.28294, 0.454723, 0.742177", \
+            "0.0522351, 0.126525, 0.285171, 0.456198, 0.742931", \
+            "0.0728733, 0.13964, 0.289489, 0.458782, 0.744947" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0931789, 0.153119, 0.246324, 0.341826, 0.500305", \
-            "0.126194, 0.185925, 0.279321, 0.374866, 0.533398", \
-            "0.211599, 0.273339, 0.366812, 0.46243, 0.621024", \
-            "0.285765, 0.35241, 0.446216, 0.541744, 0.699978", \
-            "0.387756, 0.463449, 0.557984, 0.653193, 0.811333" \
+            "0.0932989, 0.153206, 0.246408, 0.34191, 0.50039", \
+            "0.126312, 0.186012, 0.279386, 0.374952, 0.533479", \
+            "0.211736, 0.273431, 0.366901, 0.462521, 0.621115", \
+            "0.285934, 0.352514, 0.446317, 0.541845, 0.700079", \
+            "0.387968, 0.463572, 0.558104, 0.65331, 0.811447" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0272709, 0.0922291, 0.214115, 0.342197, 0.555702", \
-            "0.0273408, 0.0922725, 0.214088, 0.342223, 0.555795", \
-            "0.0356261, 0.0947648, 0.214648, 0.342447, 0.555889", \
-            "0.0483519, 0.10204, 0.217997, 0.34421, 0.556763", \
-            "0.0685161, 0.116246, 0.225054, 0.349094, 0.560119" \
+            "0.0273535, 0.0923073, 0.214199, 0.342275, 0.555792", \
+            "0.0274238, 0.0923606, 0.214203, 0.34227, 0.555795", \
+            "0.0356994, 0.0948303, 0.214725, 0.342535, 0.555975", \
+            "0.0484269, 0.102113, 0.218083, 0.344283, 0.556843", \
+            "0.0685973, 0.116311, 0.225142, 0.349183, 0.560172" \
           );
         }
       }
@@ -253,11 +253,11 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00805786, 0.00861644, 0.00877244, 0.00880089, 0.00881649", \
-            "0.00787863, 0.00835662, 0.00860082, 0.00866166, 0.00869647", \
-            "0.00778663, 0.00808966, 0.00840179, 0.00852359, 0.0086124", \
-            "0.00809993, 0.00821965, 0.00850441, 0.00863989, 0.0087563", \
-            "0.00900745, 0.00884286, 0.0090699, 0.0092049, 0.00933451" \
+            "0.00808485, 0.00864116, 0.00879788, 0.00882609, 0.00884169", \
+            "0.00790401, 0.00838134, 0.00862554, 0.00868566, 0.00872167", \
+            "0.00781091, 0.00811426, 0.00842651, 0.00854879, 0.0086376", \
+            "0.00812326, 0.00824389, 0.00852877, 0.00866509, 0.0087815", \
+            "0.00902971, 0.00886722, 0.00909426, 0.0092289, 0.00935971" \
           );
         }
       }
@@ -268,22 +268,22 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0144018, 0.0151448, 0.0154874, 0.0155833, 0.0156457", \
-            "0.0142601, 0.0149957, 0.015341, 0.0154381, 0.0155029", \
-            "0.0146583, 0.0153633, 0.0157205, 0.0158256, 0.0158952", \
-            "0.0154584, 0.016144, 0.0164986, 0.0166139, 0.0166895", \
-            "0.0173086, 0.0179387, 0.0183171, 0.0184425, 0.0185265" \
+            "0.0144284, 0.0151705, 0.015513, 0.0156085, 0.0156721", \
+            "0.0142859, 0.0150206, 0.0153657, 0.0154633, 0.0155269", \
+            "0.014684, 0.0153884, 0.0157453, 0.0158508, 0.0159204", \
+            "0.0154841, 0.0161686, 0.0165233, 0.0166379, 0.0167147", \
+            "0.0173342, 0.0179636, 0.0183418, 0.0184677, 0.0185517" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0132212, 0.0140676, 0.0142936, 0.0143554, 0.0143912", \
-            "0.0129505, 0.0137927, 0.014024, 0.0140871, 0.0141235", \
-            "0.0132732, 0.0140857, 0.0143342, 0.0144043, 0.014446", \
-            "0.014071, 0.0148479, 0.0151173, 0.0151978, 0.0152471", \
-            "0.0159378, 0.0166564, 0.0169583, 0.0170568, 0.0171199" \
+            "0.01326, 0.0141052, 0.0143312, 0.0143932, 0.014429", \
+            "0.0129706, 0.0138116, 0.0140427, 0.0141059, 0.0141423", \
+            "0.0132932, 0.0141046, 0.014353, 0.0144232, 0.0144648", \
+            "0.0140906, 0.0148664, 0.0151358, 0.0152163, 0.0152656", \
+            "0.0159574, 0.0166751, 0.016977, 0.0170755, 0.0171388" \
           );
         }
       }
@@ -294,22 +294,22 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.00779655, 0.008549, 0.0088886, 0.00898329, 0.00904569", \
-            "0.00768209, 0.00834582, 0.00871518, 0.00883086, 0.00891007", \
-            "0.00766115, 0.0081127, 0.00850631, 0.00866759, 0.00879119", \
-            "0.00795455, 0.00822397, 0.00857641, 0.00875269, 0.0089051", \
-            "0.00907957, 0.00905141, 0.0093285, 0.0094929, 0.00965371" \
+            "0.00782237, 0.00857384, 0.00891344, 0.00900849, 0.00906969", \
+            "0.00770806, 0.0083715, 0.00874074, 0.00885726, 0.00893527", \
+            "0.00768586, 0.00813754, 0.00853103, 0.00869159, 0.00881639", \
+            "0.00797846, 0.00824845, 0.00860101, 0.00877669, 0.0089291", \
+            "0.00910195, 0.00907577, 0.00935286, 0.0095169, 0.00967891" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0120564, 0.0129398, 0.0131412, 0.0131931, 0.0132222", \
-            "0.0118083, 0.0126008, 0.0128625, 0.0129384, 0.012984", \
-            "0.011874, 0.0124469, 0.0128033, 0.0129402, 0.0130362", \
-            "0.0124769, 0.0128344, 0.0131921, 0.0133554, 0.013482", \
-            "0.0140243, 0.0140446, 0.0143544, 0.0145286, 0.0146798" \
+            "0.012078, 0.0129596, 0.0131609, 0.0132129, 0.013242", \
+            "0.0118246, 0.0126168, 0.0128784, 0.0129544, 0.0129999", \
+            "0.0118931, 0.012466, 0.0128223, 0.0129592, 0.0130553", \
+            "0.0124946, 0.0128529, 0.0132106, 0.013374, 0.0135006", \
+            "0.0140402, 0.0140628, 0.0143726, 0.014547, 0.0146983" \
           );
         }
       }
@@ -330,9 +330,9 @@ library (sg13g2_sbd_tt_1p20V_25C) {
       clock : true;
       direction : "input";
       max_transition : 0.0966;
-      capacitance : 0.0114772;
+      capacitance : 0.0114774;
       rise_capacitance : 0.0114895;
-      fall_capacitance : 0.0114649;
+      fall_capacitance : 0.0114654;
     }
     pin (Z) {
       direction : "output";
@@ -346,44 +346,44 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.330492, 0.402597, 0.516958, 0.63511, 0.831692", \
-            "0.338889, 0.410994, 0.525355, 0.643507, 0.840088", \
-            "0.347799, 0.419905, 0.534256, 0.652407, 0.848992", \
-            "0.356832, 0.428936, 0.543298, 0.661448, 0.858028", \
-            "0.365815, 0.437909, 0.552282, 0.670458, 0.867046" \
+            "0.330953, 0.402938, 0.51733, 0.635483, 0.832057", \
+            "0.339357, 0.411342, 0.525733, 0.643886, 0.840458", \
+            "0.348269, 0.420245, 0.534642, 0.652795, 0.849366", \
+            "0.357299, 0.429284, 0.543675, 0.661827, 0.858398", \
+            "0.366257, 0.43825, 0.552597, 0.670788, 0.867385" \
           );
         }
         rise_transition (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0249735, 0.107586, 0.267768, 0.437229, 0.719948", \
-            "0.024972, 0.107586, 0.267768, 0.437229, 0.719948", \
-            "0.0249389, 0.107594, 0.267779, 0.437231, 0.719947", \
-            "0.0249734, 0.107586, 0.267768, 0.437229, 0.719948", \
-            "0.0249615, 0.107065, 0.267866, 0.437136, 0.71987" \
+            "0.025282, 0.107832, 0.267977, 0.437521, 0.720253", \
+            "0.0252824, 0.107832, 0.267976, 0.437521, 0.720253", \
+            "0.0252741, 0.107801, 0.267936, 0.437512, 0.720251", \
+            "0.0252831, 0.107832, 0.267976, 0.437521, 0.720253", \
+            "0.0252659, 0.107597, 0.268182, 0.437482, 0.720199" \
           );
         }
         cell_fall (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0407357, 0.0756764, 0.131808, 0.188847, 0.283979", \
-            "0.0490291, 0.0840177, 0.140159, 0.197217, 0.292345", \
-            "0.0571331, 0.0921771, 0.14836, 0.20542, 0.300564", \
-            "0.0644001, 0.0996767, 0.155917, 0.212985, 0.308127", \
-            "0.0705817, 0.106363, 0.162678, 0.21974, 0.314886" \
+            "0.0409472, 0.0758442, 0.131966, 0.189006, 0.284138", \
+            "0.0492371, 0.0841893, 0.140327, 0.197376, 0.292511", \
+            "0.0573443, 0.092347, 0.148522, 0.205582, 0.300726", \
+            "0.064625, 0.0998502, 0.156079, 0.213148, 0.308292", \
+            "0.0708225, 0.106546, 0.162849, 0.219915, 0.315053" \
           );
         }
         fall_transition (delay_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0102044, 0.0505845, 0.123249, 0.199617, 0.328447", \
-            "0.0102425, 0.0505779, 0.123198, 0.199576, 0.328431", \
-            "0.0105025, 0.0505506, 0.123224, 0.199611, 0.328454", \
-            "0.011424, 0.0506207, 0.123257, 0.199683, 0.328494", \
-            "0.012374, 0.0507886, 0.123343, 0.199657, 0.328423" \
+            "0.0103425, 0.0507255, 0.123373, 0.199716, 0.32855", \
+            "0.0103865, 0.050714, 0.123355, 0.199788, 0.32862", \
+            "0.0106369, 0.050696, 0.123355, 0.199742, 0.328589", \
+            "0.0115254, 0.050769, 0.123379, 0.199704, 0.328526", \
+            "0.0124939, 0.0509428, 0.123463, 0.199861, 0.328628" \
           );
         }
       }
@@ -393,22 +393,22 @@ library (sg13g2_sbd_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0163063, 0.0166651, 0.0169335, 0.0170063, 0.0170543", \
-            "0.0161634, 0.0165223, 0.0167905, 0.0168635, 0.0169103", \
-            "0.0160784, 0.0164364, 0.0167046, 0.0167771, 0.0168239", \
-            "0.0159996, 0.0163583, 0.0166265, 0.0166991, 0.0167459", \
-            "0.0159343, 0.0162993, 0.0165619, 0.0166342, 0.016681" \
+            "0.016363, 0.0167253, 0.0169936, 0.0170675, 0.0171143", \
+            "0.0162389, 0.0166012, 0.0168694, 0.0169427, 0.0169895", \
+            "0.0161425, 0.0165045, 0.0167723, 0.0168455, 0.0168923", \
+            "0.0160742, 0.0164364, 0.0167046, 0.0167771, 0.0168251", \
+            "0.016013, 0.0163816, 0.016644, 0.016717, 0.0167638" \
           );
         }
         fall_power (energy_5x5) {
           index_1 ("0.0186, 0.0381, 0.0576, 0.0771, 0.0966");
           index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
           values ( \
-            "0.0362074, 0.0366249, 0.0366592, 0.0366659, 0.0366695", \
-            "0.0356408, 0.0360729, 0.0361272, 0.0361388, 0.0361451", \
-            "0.0351341, 0.0355769, 0.0356532, 0.0356707, 0.0356808", \
-            "0.0347932, 0.0352269, 0.0353191, 0.0353417, 0.0353549", \
-            "0.0345313, 0.0349489, 0.0350537, 0.0350803, 0.0350964" \
+            "0.0363027, 0.0367212, 0.0367565, 0.0367635, 0.0367672", \
+            "0.0356862, 0.0361192, 0.0361743, 0.036186, 0.0361924", \
+            "0.0351922, 0.0356347, 0.0357115, 0.0357292, 0.0357393", \
+            "0.0348539, 0.0352877, 0.0353806, 0.0354031, 0.0354165", \
+            "0.0345942, 0.0350126, 0.035118, 0.0351449, 0.0351611" \
           );
         }
       }

@@ -388,10 +388,14 @@ class Row:
         half = self.pin_width / 2
         self.cell.pin(net, x - half, low - self.pin_end, x + half, high + self.pin_end)
 
-    def pin_strap(self, net, column):
-        """A column's whole strap, from its NMOS to its PMOS contacts, as a pin wide enough for landings."""
+    def pin_strap(self, net, column, grow=0.0):
+        """A column's whole strap, from its NMOS to its PMOS contacts, as a pin wide enough for landings.
+
+        grow widens it further to the right (positive) or the left (negative), where that side is free.
+        """
         half = self.pin_width / 2
-        self.cell.pin(net, column.x - half, column.nmos_strap[0], column.x + half, column.pmos_strap[1])
+        left, right = column.x - half + min(grow, 0.0), column.x + half + max(grow, 0.0)
+        self.cell.pin(net, left, column.nmos_strap[0], right, column.pmos_strap[1])
 
     def pin_bus(self, net, y, first, last):
         """A horizontal Metal1 pin along height y, one via landing high."""

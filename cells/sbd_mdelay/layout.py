@@ -92,7 +92,8 @@ def draw(stages, rules=None):
     row.wire(nb_low, last["nand_n"], low_x)
     row.wire(upper, last["nand_p"], high_x)
     row.poly_bridge(last["out0"], last["out1"], o_low)
-    row.pin_strap("Z", last["z"])
+    # The output pin grows toward its free side, to 0.30 um, near the kit's pin widths.
+    row.pin_strap("Z", last["z"], grow=r.metal1_space / 2)
 
     # A BUS AND PIN
     # Each A contact leans toward its input gate, so that its pad clears the inverter's upper pad corner to

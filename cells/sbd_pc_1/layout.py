@@ -70,7 +70,8 @@ def draw(rules=None):
     row.wire(middle, supply, output_x)
 
     # PC
-    row.pin_strap("PC", pc)
+    # The output pin grows toward its free side, to 0.30 um, near the kit's pin widths.
+    row.pin_strap("PC", pc, grow=r.metal1_space / 2)
     feedback_x = row.poly_contact(feedback, middle, row.clear_offset)
     row.vertical(feedback_x, low, middle)
     row.wire(low, feedback_x, pc)

@@ -20,9 +20,9 @@ module sbd_pc_1 (REQ, ACK, RN, PC);
 
   specify
     // LIBERTY DELAYS tt_1p20V_25C, SLEW 0.0966 NS, LOAD 0.0234 PF
-    if (!ACK && RN) (REQ => PC) = 0.188;
+    if (!ACK && RN) (REQ => PC) = 0.189;
     if (RN) (ACK => PC) = (0.241, 0.206);
-    if (!ACK) (RN => PC) = (0.201, 0.186);
+    if (!ACK) (RN => PC) = (0.202, 0.186);
     // END OF LIBERTY DELAYS
   endspecify
 endmodule

@@ -109,5 +109,5 @@ The test ``tests/test_benches_mdelay.py`` runs the same comparison at tt on ever
 Not covered
 -----------
 
-- The stages alone are simulated on the schematic only. The extracted netlist is flat, so a stage cannot be cut out of it. ``signoff sim signoff/sg13g2_sbd.toml mdelay_edges``, which runs the deck on the extracted netlist, gave 406.5, 84.2 and 79.8 ps at tt and 650.9, 124.1 and 130.7 ps at ss (trigger, reset, stage) in the sign-off run of 2026-12-19, with ratios of 1.06 and 0.95.
+- The stages alone are simulated on the schematic only. The extracted netlist is flat, so a stage cannot be cut out of it. ``signoff sim signoff/sg13g2_sbd.toml mdelay_edges``, which runs the deck on the extracted netlist, gave 406.9, 84.4 and 79.8 ps at tt and 651.5, 124.4 and 130.7 ps at ss (trigger, reset, stage) in the sign-off run of 2026-12-19, with ratios of 1.06 and 0.95.
 - The comparison does not cover other loads or input ramps than the bench's.

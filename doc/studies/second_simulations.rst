@@ -16,20 +16,22 @@ Both comparisons are pytest tests and run in every ``make check``, after ``make 
      - Bound
    * - ``sbd_mdelay4_1`` A to Z rise, 96.6 ps input, 10 fF
      - ``tests/test_datasheet_point.py``
-     - 411.2 ps
-     - 414.9 ps
+     - 395.2 ps
+     - 399.0 ps
      - within 5%
    * - ``sbd_mdelay4_1`` A to Z fall, 96.6 ps input, 10 fF
      - ``tests/test_datasheet_point.py``
-     - 87.0 ps
-     - 88.9 ps
+     - 85.2 ps
+     - 87.2 ps
      - within 5%
    * - ``sbd_pc_1`` REQ falling energy, 96.6 ps input, greatest over the states
      - ``tests/test_passive_energy.py``
-     - 1.47 fJ
-     - 1.37 fJ
+     - 1.34 fJ
+     - 1.31 fJ
      - within 10%
 
-The datasheet point lies on a slew grid point and between two load points (1 and 23.4 fF), so the first two rows test the load interpolation as well as the tables. The direct run also requires the rise to be more than twice the fall, which a swapped edge would break.
+The datasheet point lies on the last point of MDelay's slew index (96.6 ps) and between two load points (1 and 23.4 fF), so the first two rows test the load interpolation as well as the tables. The Liberty values are 1.0% (rise) and 2.3% (fall) below the direct run. The direct run also requires the rise to be more than twice the fall, which a swapped edge would break. The rise is 4.6 times the fall.
 
-For the energy, the direct run sets each state in which REQ can fall without moving PC (RN and ACK each at 0 and 1, with PC held high in the state RN = 1, ACK = 0), integrates the supply current over 1 ns from the start of the edge and subtracts the charge of the quiet nanosecond before it. The characteriser takes its window and its leakage differently, which explains most of the 8% between the two. The values above are those of the runs made on the views of this issue as committed, with the cell index of MDelay ending at 96.6 ps.
+For the energy, the direct run sets each state in which REQ can fall without moving PC (RN and ACK each at 0 and 1, with PC held high in the state RN = 1, ACK = 0), integrates the supply current over 1 ns from the start of the edge and subtracts the charge of the quiet nanosecond before it. The three states with PC low give 1.29 to 1.31 fJ, the greatest in the state RN = 0, ACK = 0, and the state with PC held high gives 0.65 fJ. The characteriser takes its window and its leakage differently, so the two are not expected to agree exactly. Liberty is 2.2% above the direct run.
+
+The values above are from the run of 2026-12-19 on the redrawn cells, with the views rebuilt from them and the slew index of MDelay ending at 96.6 ps. Both tests pass.
