@@ -13,11 +13,11 @@ The kit has no C-element and no matched delay, so a wrapper built only from kit 
      - Kit sites
    * - ``sbd_pc_1``
      - ``sg13g2_inv_1`` (ACK to ACKN), ``sg13g2_and2_1`` (ACKN and RN to EN), ``sg13g2_o21ai_1`` (A1 on REQ, A2 on PC, B1 on EN, output Y) and ``sg13g2_inv_1`` (Y to PC)
-     - 17
+     - 10
      - 3 + 5 + 5 + 3 = 16
    * - ``sbd_mdelay4_1``
      - four stages, each an ``sg13g2_nand2_1`` followed by an ``sg13g2_inv_1``. Pin A of the NAND takes the previous stage and pin B takes A of the cell, and stage 1 has both pins on A.
-     - 31
+     - 21
      - 4 x (4 + 3) = 28
 
 The late input of each MDelay stage goes to pin A of ``sg13g2_nand2_1`` because that transistor sits next to the output, as the stage input does in our own stage.
@@ -42,7 +42,7 @@ Each deck also measures the output at 1 ns and at 3.5 ns. A run stops with the c
 Results
 -------
 
-We ran ``.venv/bin/python -m benches.kit_compare --write-datasheets`` on 2026-12-19 at commit ``4761eea``, with the CDLs as committed there (``md5sum`` 53c64fd781dfce1f810fc9b14b46b42e for ``sbd_pc_1.cdl`` and 6110b438cf0a82928423e059446be831 for ``sbd_mdelay4_1.cdl``). Both netlists are being redrawn, so these figures hold for those CDLs only, and a new run of the script rewrites the sections in the datasheets.
+We ran ``.venv/bin/python -m benches.kit_compare`` on 2026-12-19 with the CDLs committed at ``b78c955`` and unchanged since (``md5sum`` 397fa5d831ca7289c3d1177359f998dc for ``sbd_pc_1.cdl`` and 1e507b52e8b3e5ae4ea0b98782ed0331 for ``sbd_mdelay4_1.cdl``). These are the redrawn cells, and the datasheet sections written with ``--write-datasheets`` on the same CDLs give the same ratios. The figures hold for these CDLs only, and a new run of the script rewrites the sections in the datasheets.
 
 .. list-table:: Ours against the kit composite, 96.6 ps input, 10 fF
    :header-rows: 1
@@ -62,130 +62,132 @@ We ran ``.venv/bin/python -m benches.kit_compare --write-datasheets`` on 2026-12
    * - ``sbd_pc_1``
      - REQ to PC rise
      - tt
-     - 206.3
+     - 149.8
      - 153.7
-     - 1.34
-     - 69.6
+     - 0.97
+     - 66.1
      - 63.7
-     - 1.09
-     - 23.0
+     - 1.04
+     - 22.5
      - 25.4
-     - 0.91
+     - 0.89
    * - ``sbd_pc_1``
      - REQ to PC rise
      - ss
-     - 320.6
+     - 222.1
      - 231.1
-     - 1.39
-     - 109.5
+     - 0.96
+     - 102.5
      - 98.7
-     - 1.11
-     - 18.6
+     - 1.04
+     - 18.2
      - 20.6
-     - 0.91
+     - 0.89
    * - ``sbd_pc_1``
      - ACK to PC fall
      - tt
-     - 161.9
+     - 181.0
      - 204.2
-     - 0.79
-     - 53.9
+     - 0.89
+     - 52.7
      - 52.1
-     - 1.04
-     - 10.6
+     - 1.01
+     - 14.3
      - 19.9
-     - 0.53
+     - 0.72
    * - ``sbd_pc_1``
      - ACK to PC fall
      - ss
-     - 241.5
+     - 271.2
      - 307.2
-     - 0.79
-     - 88.6
+     - 0.88
+     - 85.2
      - 84.3
-     - 1.05
-     - 8.4
+     - 1.01
+     - 11.5
      - 15.8
-     - 0.53
+     - 0.72
    * - ``sbd_pc_1``
      - RN to PC fall
      - tt
-     - 131.7
+     - 159.2
      - 193.4
-     - 0.68
-     - 53.3
+     - 0.82
+     - 51.8
      - 52.1
-     - 1.02
-     - 9.5
+     - 1.00
+     - 13.0
      - 20.8
-     - 0.46
+     - 0.63
    * - ``sbd_pc_1``
      - RN to PC fall
      - ss
-     - 189.6
+     - 229.8
      - 283.9
-     - 0.67
-     - 87.5
+     - 0.81
+     - 83.8
      - 84.3
-     - 1.04
-     - 7.5
+     - 0.99
+     - 10.5
      - 16.5
-     - 0.46
+     - 0.64
    * - ``sbd_mdelay4_1``
      - A to Z rise
      - tt
-     - 372.7
+     - 368.7
      - 359.6
-     - 1.04
-     - 55.9
+     - 1.03
+     - 57.9
      - 51.6
-     - 1.08
-     - 30.0
+     - 1.12
+     - 28.9
      - 36.5
-     - 0.82
+     - 0.79
    * - ``sbd_mdelay4_1``
      - A to Z rise
      - ss
-     - 580.5
+     - 571.1
      - 551.9
-     - 1.05
-     - 90.1
+     - 1.03
+     - 91.2
      - 80.2
-     - 1.12
-     - 24.5
+     - 1.14
+     - 23.6
      - 29.9
-     - 0.82
+     - 0.79
    * - ``sbd_mdelay4_1``
      - A to Z fall
      - tt
-     - 85.6
+     - 89.3
      - 113.7
-     - 0.75
-     - 25.7
+     - 0.79
+     - 27.8
      - 40.7
-     - 0.63
-     - 32.6
+     - 0.68
+     - 32.0
      - 49.7
-     - 0.66
+     - 0.64
    * - ``sbd_mdelay4_1``
      - A to Z fall
      - ss
-     - 118.8
+     - 123.5
      - 160.4
-     - 0.74
-     - 40.4
+     - 0.77
+     - 44.3
      - 66.3
-     - 0.61
-     - 26.0
+     - 0.67
+     - 25.6
      - 39.7
-     - 0.65
+     - 0.64
 
 The composite's REQ to PC rise (153.7 ps at tt and 231.1 ps at ss) agrees with the 154 ps and 232 ps measured for the same composite in an earlier session.
 
-- SBD_PC raises PC 34% (tt) to 39% (ss) later than the composite. Our set path pulls Y down through three series NMOS of 0.50 um (RN, ACKN and REQ) and drives PC with two PMOS fingers of 0.56 um. The ``sg13g2_o21ai_1`` has two series NMOS of 0.74 um, and the output ``sg13g2_inv_1`` has a 1.12 um PMOS.
-- SBD_PC lowers PC in 21% less time from ACK and 32% to 33% less from RN. Its clear path has two or three stages, while the composite passes ACK through ``sg13g2_inv_1`` and RN through ``sg13g2_and2_1`` before the ``sg13g2_o21ai_1`` and the output inverter.
-- SBD_PC draws less energy on every arc, about half on the clearing arcs, because the composite also switches EN and the internal node of ``sg13g2_and2_1``, and ACKN as well when ACK rises.
-- MDelay's triggering edge is 4% to 5% slower than the composite and takes 18% less energy. Its reset edge is 25% faster with a transition 37% to 39% shorter, which is the skewed last stage at work. It costs three sites more.
+- SBD_PC raises PC 3% (tt) and 4% (ss) sooner than the composite. While our cell waits, RN and ACKN hold the stack nodes N1 and N2 low, so REQ, next to Y, discharges Y alone through 0.74 um devices at the minimum length. In ``sg13g2_o21ai_1`` the node between A1 and B1 sits at 0.78 V (tt) behind B1 and is discharged by A1 at 0.15 um length together with Y. Our Y finishes its fall more slowly through its three series NMOS (57 ps against 45 ps from 80% to 20%, tt), and this makes the PC transition 4% longer, although both output inverters are 0.74/1.12 um.
+- SBD_PC lowers PC 11% to 12% sooner from ACK and 18% to 19% sooner from RN. Our clear path has three stages from ACK and two from RN, while the composite passes ACK through ``sg13g2_inv_1`` and both inputs through the two stages of ``sg13g2_and2_1`` before the ``sg13g2_o21ai_1`` and the output inverter. The gain is smaller than the stage count suggests because a single 0.60 um PMOS (on ACKN or on RN) raises Y and also charges the stack through the NMOS that are still on. N1 and N2 reach about 0.8 V when ACK clears and N1 alone when RN clears. Y rises in 63 ps (ACK) and 59 ps (RN) from 20% to 80% at tt, against 28 ps from the 1.12 um B1 PMOS of ``sg13g2_o21ai_1``.
+- SBD_PC draws less energy on every arc, 11% less on REQ to PC rise, 28% less on ACK to PC fall and 36% to 37% less on RN to PC fall. On the set edge both versions charge PC and its 10 fF, and our feedback gates on PC (0.74 um NMOS and 0.30 um PMOS) are smaller than A2 of ``sg13g2_o21ai_1`` (3.34 fF in the kit Liberty at tt). On the clearing edges the composite also switches EN and the internal node of ``sg13g2_and2_1``, while our cell charges the stack nodes named above.
+- MDelay's triggering edge is 3% slower than the composite, with a rise transition 12% (tt) and 14% (ss) longer, and it takes 21% less energy. Z rises through two 0.56 um PMOS, the same width as the 1.12 um PMOS of ``sg13g2_inv_1``, but it also carries the drains of 1.24 um of output NMOS against 0.74 um. The inner inverters (0.42/0.56 um) and NAND devices (0.50 um) are smaller than the kit's 0.74/1.12 um, so less charge goes into N1 to N3.
+- MDelay's reset edge is 21% (tt) and 23% (ss) faster, with a transition 32% to 33% shorter, and it takes 36% less energy. The two 0.75 um A PMOS raise N4B directly and the 1.24 um of output NMOS pull Z down, against the 1.12 um B PMOS of the last ``sg13g2_nand2_1`` and the 0.74 um NMOS of ``sg13g2_inv_1``. The smaller inner stages again draw less charge.
+- Our cells take 6 sites fewer than the composite for SBD_PC (10 against 16) and 7 fewer for MDelay (21 against 28).
 
 Independent check
 -----------------
@@ -223,9 +225,9 @@ Delay of the composite, REQ to PC rise. We looked up the kit's Liberty (``sg13g2
      - 153.7
      - 231.1
 
-The Liberty sum is 3.3% (tt) and 4.4% (ss) below the study, and the inverter's Liberty rise transition (65.5 ps tt, 98.6 ps ss) is within 3% of the study's 63.7 ps and 98.7 ps. The opposite edges (``sg13g2_o21ai_1`` rise, then ``sg13g2_inv_1`` fall) sum to 180.3 ps and 262.9 ps, 17% and 14% above the study, so a swapped edge would stand out. Our own Liberty (``lib/``, characterised on the extracted netlist) has REQ to PC rise at 203.7 ps and 320.9 ps. Over the Liberty sum this gives a ratio of 1.37 (tt) and 1.45 (ss), against 1.34 and 1.39 from the study.
+The Liberty sum is 3.3% (tt) and 4.4% (ss) below the study, and the inverter's Liberty rise transition (65.5 ps tt, 98.6 ps ss) is within 3% of the study's 63.7 ps and 98.7 ps. The opposite edges (``sg13g2_o21ai_1`` rise, then ``sg13g2_inv_1`` fall) sum to 180.3 ps and 262.9 ps, 17% and 14% above the study, so a swapped edge would stand out. Our own Liberty (``lib/sg13g2_sbd_tt_1p20V_25C.lib`` and ``lib/sg13g2_sbd_ss_1p08V_125C.lib``) has REQ to PC rise at 145.5 ps (tt) and 216.3 ps (ss) at the same edge and load. Over the Liberty sum this gives a ratio of 0.98 at both corners, against 0.97 (tt) and 0.96 (ss) from the study. Note that our Liberty is characterised on the extracted netlist while the study is at schematic level. Our Liberty lies 2.9% (tt) and 2.6% (ss) below our study figure, close to the 3.3% and 4.4% by which the kit's Liberty sum lies below the composite, where both sides are schematic.
 
-Energy of our MDelay, triggering edge. As A rises, the stage outputs N1, N2 and N3 and the output Z rise and draw their charge from VDD, while the NAND outputs and stack nodes fall. We ran ``.op`` on the schematic of ``sbd_mdelay4_1`` with 10 fF on Z, once with A low and once with A high, and printed the PSP operating-point capacitances of every device (``@n.<device>[cgg]`` and the like). Each rising node takes cgg + cgsol + cgdol of every gate on it and cjd + cgdol of every drain on it, as the mean of the two operating points, and Z also takes its 10 fF.
+Energy of our MDelay, triggering edge. As A rises, the stage outputs N1, N2 and N3 and the output Z rise and draw their charge from VDD, while the NAND outputs fall and the stack nodes stay near VSS. We ran ``.op`` on the schematic of ``sbd_mdelay4_1`` with 10 fF on Z, once with A low and once with A high, and printed the PSP operating-point capacitances of every device (``@n.<device>[cgg]`` and the like). Each rising node takes cgg + cgsol + cgdol of every gate on it and cjd + cgdol of every drain on it, as the mean of the two operating points, and Z also takes its 10 fF.
 
 .. list-table:: Rising nodes, triggering edge
    :header-rows: 1
@@ -234,28 +236,28 @@ Energy of our MDelay, triggering edge. As A rises, the stage outputs N1, N2 and 
      - tt (fF)
      - ss (fF)
    * - N1
-     - 2.38
-     - 2.37
+     - 2.317
+     - 2.307
    * - N2
-     - 2.38
-     - 2.37
+     - 2.317
+     - 2.307
    * - N3
-     - 2.40
-     - 2.39
+     - 2.317
+     - 2.307
    * - Z
-     - 2.43 + 10
-     - 2.55 + 10
+     - 2.079 + 10
+     - 2.182 + 10
    * - Sum C
-     - 19.59
-     - 19.69
+     - 19.029
+     - 19.103
    * - C·VDD²
-     - 28.2 fJ
-     - 23.0 fJ
+     - 27.4 fJ
+     - 22.3 fJ
    * - Study
-     - 30.0 fJ
-     - 24.5 fJ
+     - 28.9 fJ
+     - 23.6 fJ
 
-The estimate is 6% below the study at both corners, and the rest is short-circuit current, which C·V² leaves out. Half of C·V², or the charge of both versions' supplies, would be a factor of 2 off.
+The estimate is 5% (tt) and 6% (ss) below the study. C·V² leaves out the short-circuit current and counts each gate-drain overlap at a single swing, although its two ends move in opposite directions. Half of C·V², or the charge of both versions' supplies, would be a factor of 2 off.
 
 Not covered
 -----------
