@@ -180,7 +180,7 @@ We ran ``.venv/bin/python -m benches.kit_compare`` on 2026-12-19 with the CDLs c
      - 39.7
      - 0.64
 
-The composite's REQ to PC rise (153.7 ps at tt and 231.1 ps at ss) agrees with the 154 ps and 232 ps measured for the same composite in an earlier session.
+The composite's REQ to PC rise (153.7 ps at tt and 231.1 ps at ss) agrees with the 154 ps and 232 ps behind finding G1 of the design review, which were measured in separate decks.
 
 - SBD_PC raises PC 3% (tt) and 4% (ss) sooner than the composite. While our cell waits, RN and ACKN hold the stack nodes N1 and N2 low, so REQ, next to Y, discharges Y alone through 0.74 um devices at the minimum length. In ``sg13g2_o21ai_1`` the node between A1 and B1 sits at 0.78 V (tt) behind B1 and is discharged by A1 at 0.15 um length together with Y. Our Y finishes its fall more slowly through its three series NMOS (57 ps against 45 ps from 80% to 20%, tt), and this makes the PC transition 4% longer, although both output inverters are 0.74/1.12 um.
 - SBD_PC lowers PC 11% to 12% sooner from ACK and 18% to 19% sooner from RN. Our clear path has three stages from ACK and two from RN, while the composite passes ACK through ``sg13g2_inv_1`` and both inputs through the two stages of ``sg13g2_and2_1`` before the ``sg13g2_o21ai_1`` and the output inverter. The gain is smaller than the stage count suggests because a single 0.60 um PMOS (on ACKN or on RN) raises Y and also charges the stack through the NMOS that are still on. N1 and N2 reach about 0.8 V when ACK clears and N1 alone when RN clears. Y rises in 63 ps (ACK) and 59 ps (RN) from 20% to 80% at tt, against 28 ps from the 1.12 um B1 PMOS of ``sg13g2_o21ai_1``.
