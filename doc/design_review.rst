@@ -150,7 +150,7 @@ Among the cases that held were the bench itself (reproduced at 1.054 and 0.951),
 Review of the change to dense drawing, REQ drive and the locked specification
 -----------------------------------------------------------------------------
 
-The change of plan to a dense template wired in Metal1 and poly, the rule for driving REQ and the locked specification was reviewed by a reviewer who had no part in it and was given the statement of work and the changed plan. The reviewer worked cases from the kit's Liberty tables and short schematic ngspice runs, and found the Metal1-only rule sound for ADD3, the latch and INC3. The density finding G1 was measured on the committed layouts of the first two cells at 4761eea and in separate ngspice decks, and it is the reason for the change.
+The change of plan to a dense template wired in Metal1 and poly, the rule for driving REQ and the locked specification went through one more review round, recorded with the plan. According to that record, one reviewer who had no part in the change read the statement of work and the changed plan, worked cases from the kit's Liberty tables and short schematic ngspice runs, and found the Metal1-only rule sound for ADD3, the latch and INC3. The rows D13 to D15 below restate its findings; we did not repeat its runs. The density finding G1 was measured on the committed layouts of the first two cells at 4761eea and in separate ngspice decks, and it is the reason for the change.
 
 .. list-table::
    :header-rows: 1
