@@ -208,7 +208,7 @@ class Row:
         pitch = self.rules.track_pitch_x
         extra = {}
         while True:
-            slack = 0.0
+            moved = False
             x = self.edge + extra.get(None, 0.0)
             previous, broken, flexible = None, False, None
             for column in self.columns:
@@ -225,10 +225,10 @@ class Row:
                     target = math.ceil(round((x + align[column]) / pitch, 6)) * pitch - align[column]
                     if target - x > 1e-6:
                         extra[flexible] = round(extra.get(flexible, 0.0) + target - x, 4)
-                        slack = 1.0
+                        moved = True
                         break
                 previous, broken = column, False
-            if not slack:
+            if not moved:
                 break
         if previous is None:
             raise ValueError("a row with no columns")
@@ -246,7 +246,8 @@ class Row:
     def draw_devices(self):
         cell, r = self.cell, self.rules
         placed = self.placed()
-        self.nmos_reach = max([c.widths[0] for c in placed if c.kind == "gate"] + [0.0])
+        gates = [c for c in placed if c.kind == "gate"]
+        reach = [max([gate.widths[side] for gate in gates] + [0.0]) for side in (0, 1)]
 
         for index, column in enumerate(placed):
             if column.kind != "gate":
@@ -266,9 +267,9 @@ class Row:
                     cell.box("Activ", x0, self.pmos_top - width, x1, self.pmos_top)
             # A gate with no NMOS stops short of the NMOS row.
             bottom = self.nmos_bottom - r.gate_endcap if nmos_width else \
-                self.nmos_bottom + self.nmos_reach + r.gate_to_activ
+                self.nmos_bottom + reach[0] + r.gate_to_activ
             top = self.pmos_top + r.gate_endcap if pmos_width else \
-                self.pmos_top - self._pmos_reach(placed) - r.gate_to_activ
+                self.pmos_top - reach[1] - r.gate_to_activ
             cell.box("GatPoly", column.x - r.gate_length / 2, bottom, column.x + r.gate_length / 2, top)
 
         for index, column in enumerate(placed):
@@ -305,9 +306,6 @@ class Row:
             r = self.rules
             reach = min(reach, self.contact_step - r.gate_length / 2 - r.gate_to_activ)
         return column.x + direction * reach
-
-    def _pmos_reach(self, placed):
-        return max([c.widths[1] for c in placed if c.kind == "gate"] + [0.0])
 
     def _contacts(self, column, side, width):
         r = self.rules
