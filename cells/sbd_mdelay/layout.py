@@ -66,13 +66,16 @@ def draw(stages, rules=None):
 
     # The NMOS and PMOS halves of each NAND and stage output meet only in the poly of the gate they
     # drive, because the A bus runs between them.
-    for stage in chain:
+    def nand_output(stage, gate, offset):
         row.strap(stage["nand_n"], "nmos", nb_low)
         row.strap(stage["nand_p"], "pmos", upper)
-        low_x = row.poly_contact(stage["inverter"], nb_low, -row.clear_offset)
-        high_x = row.poly_contact(stage["inverter"], upper, -row.clear_offset)
+        low_x = row.poly_contact(gate, nb_low, offset)
+        high_x = row.poly_contact(gate, upper, offset)
         row.wire(nb_low, stage["nand_n"], low_x)
         row.wire(upper, stage["nand_p"], high_x)
+
+    for stage in chain:
+        nand_output(stage, stage["inverter"], -row.clear_offset)
         row.strap(stage["output"], "nmos", o_low)
         row.strap(stage["output"], "pmos", upper)
 
@@ -84,13 +87,8 @@ def draw(stages, rules=None):
         row.wire(upper, stage["output"], high_x)
 
     # LAST STAGE NAND TO THE OUTPUT FINGERS
-    row.strap(last["nand_n"], "nmos", nb_low)
-    row.strap(last["nand_p"], "pmos", upper)
+    nand_output(last, last["out0"], -row.pin_offset)
     row.strap(last["nand_p2"], "pmos", upper)
-    low_x = row.poly_contact(last["out0"], nb_low, -row.pin_offset)
-    high_x = row.poly_contact(last["out0"], upper, -row.pin_offset)
-    row.wire(nb_low, last["nand_n"], low_x)
-    row.wire(upper, last["nand_p"], high_x)
     row.poly_bridge(last["out0"], last["out1"], o_low)
     # The output pin grows toward its free side, to 0.30 um, near the kit's pin widths.
     row.pin_strap("Z", last["z"], grow=r.metal1_space / 2)
