@@ -11,15 +11,19 @@ def draw(stages, rules=None):
     row = Row(cell)
 
     # INNER STAGES, NAND2 OF A AND THE PREVIOUS STAGE, THEN AN INVERTER
+    def nand(reset_pmos):
+        return {
+            "nand_n": row.diff("NB", "VDD", pmos_place="high", pmos_contacts=1),
+            "input": row.gate("I", 0.50, 0.50),
+            "nand_p": row.diff(None, "NB"),
+            "reset": row.gate("A", 0.50, reset_pmos),
+            "supply": row.diff("VSS", "VDD", nmos_place="low", pmos_place="high", nmos_contacts=1,
+                               pmos_contacts=1),
+        }
+
     chain = []
     for index in range(1, stages):
-        stage = {}
-        stage["nand_n"] = row.diff("NB", "VDD", pmos_place="high", pmos_contacts=1)
-        stage["input"] = row.gate("I", 0.50, 0.50)
-        stage["nand_p"] = row.diff(None, "NB")
-        stage["reset"] = row.gate("A", 0.50, 0.50)
-        stage["supply"] = row.diff("VSS", "VDD", nmos_place="low", pmos_place="high", nmos_contacts=1,
-                                   pmos_contacts=1)
+        stage = nand(0.50)
         stage["inverter"] = row.gate("NB", 0.42, 0.56)
         stage["output"] = row.diff("O", "O")
         row.gap()
@@ -27,13 +31,7 @@ def draw(stages, rules=None):
 
     # LAST STAGE, SKEWED FOR A FAST FALL OF Z
     # A second A gate, PMOS only, doubles the reset pull-up of the last NAND.
-    last = {}
-    last["nand_n"] = row.diff("NB", "VDD", pmos_place="high", pmos_contacts=1)
-    last["input"] = row.gate("I", 0.50, 0.50)
-    last["nand_p"] = row.diff(None, "NB")
-    last["reset"] = row.gate("A", 0.50, 0.75)
-    last["supply"] = row.diff("VSS", "VDD", nmos_place="low", pmos_place="high", nmos_contacts=1,
-                              pmos_contacts=1)
+    last = nand(0.75)
     last["reset2"] = row.gate("A", 0.0, 0.75)
     last["nand_p2"] = row.diff(None, "NB")
     row.gap()
