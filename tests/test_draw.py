@@ -189,3 +189,46 @@ def test_no_library_cell_draws_metal2(name):
 def db_region(cell, key):
     import klayout.db as db
     return db.Region(cell.top.shapes(cell.layer[key]))
+
+
+# CONTACTS
+def test_one_contact_more_than_fits_fails():
+    row = new_row()
+    r = row.rules
+    fits = int((0.5 - 2 * r.contact_activ_enclosure + r.contact_space) / (r.contact_size + r.contact_space))
+    row.diff("A", "VDD", nmos_contacts=fits)
+    row.gate("G", 0.5, 0.5)
+    row.diff("B", "VDD", nmos_contacts=fits + 1)
+    row.cell.frame(row.sites(row.place()))
+    with pytest.raises(ValueError, match=f"{fits + 1} contacts do not fit"):
+        row.draw_devices()
+
+
+def test_unknown_contact_place_fails():
+    with pytest.raises(ValueError, match="not low, centre or high"):
+        new_row().diff("A", "A", nmos_place="middle")
+
+
+# WIDTH STEPS
+@pytest.mark.parametrize("widths", [(0.74, 0.50), (0.50, 0.74)])
+def test_a_width_step_clears_the_narrower_gate_and_its_contacts_stay_inside(widths):
+    import klayout.db as db
+    row = new_row()
+    row.diff("A", None)
+    first = row.gate("G", widths[0], 0.0)
+    middle = row.diff("B", None, nmos_place="high")
+    second = row.gate("H", widths[1], 0.0)
+    row.diff("C", None)
+    row.cell.frame(row.sites(row.place()))
+    row.draw_devices()
+    r = row.rules
+    narrow = min(widths)
+    active = db.Region(row.cell.top.shapes(row.cell.layer["Activ"])).merged()
+    above = round((row.nmos_bottom + narrow) * 1000)
+    wide_part = (active & db.Region(db.Box(0, above, round(row.cell.width * 1000), 3000))).bbox()
+    narrow_gate = second if widths[1] < widths[0] else first
+    gap = (narrow_gate.x - r.gate_length / 2) * 1000 - wide_part.right if narrow_gate is second \
+        else wide_part.left - (narrow_gate.x + r.gate_length / 2) * 1000
+    assert round(gap) >= round(r.gate_to_activ * 1000)
+    top = middle.nmos_strap[1] - r.metal1_contact_endcap
+    assert top <= row.nmos_bottom + narrow - r.contact_activ_enclosure + 1e-9
