@@ -42,6 +42,7 @@ library (sg13g2_sbd_ss_1p08V_125C) {
   }
   cell (sbd_pc_1) {
     area : 18.144;
+    dont_use : true;
     cell_leakage_power : 812.212;
     leakage_power () {
       value : 650.296;
@@ -317,6 +318,7 @@ library (sg13g2_sbd_ss_1p08V_125C) {
   }
   cell (sbd_mdelay4_1) {
     area : 38.1024;
+    dont_use : true;
     cell_leakage_power : 1859.67;
     leakage_power () {
       value : 1267.57;

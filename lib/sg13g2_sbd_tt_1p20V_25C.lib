@@ -42,6 +42,7 @@ library (sg13g2_sbd_tt_1p20V_25C) {
   }
   cell (sbd_pc_1) {
     area : 18.144;
+    dont_use : true;
     cell_leakage_power : 161.596;
     leakage_power () {
       value : 154.466;
@@ -317,6 +318,7 @@ library (sg13g2_sbd_tt_1p20V_25C) {
   }
   cell (sbd_mdelay4_1) {
     area : 38.1024;
+    dont_use : true;
     cell_leakage_power : 363.144;
     leakage_power () {
       value : 310.431;

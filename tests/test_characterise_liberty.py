@@ -120,3 +120,22 @@ def test_opensta_warning_would_be_seen(library, tmp_path):
     result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)],
                             capture_output=True, text=True)
     assert "warning" in (result.stdout + result.stderr).lower()
+
+
+# DONT USE
+def test_every_cell_is_dont_use_unless_its_description_says_otherwise(tmp_path):
+    usable = tmp_path / "case_inv_3.toml"
+    usable.write_text("dont_use = false\n" + (CASES / "case_inv_1.toml").read_text())
+    cells = [made_up(cell.load(ROOT / "cells" / "sbd_pc_1" / "liberty.toml"), 30.8448),
+             made_up(cell.load(usable, "case_inv_3"), 5.4432)]
+    parsed = parse_liberty(write(tmp_path / "case.lib", CORNER, cells).read_text())
+    found = {group.args[0]: group for group in parsed.get_groups("cell")}
+    assert found["sbd_pc_1"]["dont_use"] == "true"
+    assert found["case_inv_3"]["dont_use"] is None
+
+
+def test_dont_use_that_is_not_a_flag_fails(tmp_path):
+    garbled = tmp_path / "case_inv_4.toml"
+    garbled.write_text('dont_use = "yes"\n' + (CASES / "case_inv_1.toml").read_text())
+    with pytest.raises(cell.CellError, match="'dont_use' must be true or false"):
+        cell.load(garbled, "case_inv_4")

@@ -96,10 +96,13 @@ class Cell:
     def __init__(self, name, description, where):
         self.name = name
         self.where = where
-        known = {"pin", "statetable", "arc", "max_transition", "max_capacitance", "slews"}
+        known = {"pin", "statetable", "arc", "max_transition", "max_capacitance", "slews", "dont_use"}
         unknown = set(description) - known
         if unknown:
             raise CellError(f"{where}: unknown keys {sorted(unknown)}")
+        self.dont_use = description.get("dont_use", True)
+        if not isinstance(self.dont_use, bool):
+            raise CellError(f"{where}: 'dont_use' must be true or false")
         for key in ("max_transition", "max_capacitance"):
             value = description.get(key)
             if not isinstance(value, (int, float)) or value <= 0:

@@ -128,6 +128,8 @@ def write_cell(writer, tables):
     cell = tables.cell
     writer.open(f"cell ({cell.name})")
     writer.attribute("area", number(tables.area))
+    if cell.dont_use:
+        writer.attribute("dont_use", "true")
     values = [value for _, value in tables.leakage]
     writer.attribute("cell_leakage_power", number(sum(values) / len(values)))
     for when, value in tables.leakage:
