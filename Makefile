@@ -3,6 +3,8 @@ BASE_PYTHON ?= python3.11
 CONFIG = signoff/sg13g2_sbd.toml
 TYPICAL_LIB = build/lib/sg13g2_sbd_tt_1p20V_25C.lib
 SLOW_LIB = build/lib/sg13g2_sbd_ss_1p08V_125C.lib
+BLOCK = build/block
+ROUTED = $(BLOCK)/results/ihp-sg13g2/sbd_adder12/base
 JOBS ?=  # decks at a time, the cores this process may use when empty
 CELLS = $(shell $(PY) -c 'import tomllib; print(" ".join(tomllib.load(open("cells/library.toml", "rb"))))' 2>/dev/null)
 
@@ -10,7 +12,7 @@ CELLS = $(shell $(PY) -c 'import tomllib; print(" ".join(tomllib.load(open("cell
 export PDK = ihp-sg13g2
 
 .NOTPARALLEL:
-.PHONY: setup environment kit cells extract lib datasheets views update compare test signoff check clean
+.PHONY: setup environment kit flow cells extract lib datasheets views block update compare test netlist signoff check clean
 
 # PYTHON ENVIRONMENT
 setup: .venv/installed
@@ -29,6 +31,10 @@ kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set" >&2; exit 1; }
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "no kit $(PDK) under PDK_ROOT ($(PDK_ROOT))" >&2; exit 1; }
 
+flow:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set" >&2; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "no OpenROAD-flow-scripts Makefile in FLOW_HOME ($(FLOW_HOME))" >&2; exit 1; }
+
 # VIEWS
 cells: environment kit
 	$(PY) -m sbd.build --out build
@@ -44,6 +50,18 @@ datasheets: environment
 	$(PY) -m sbd.datasheet --lib tt=$(TYPICAL_LIB) --lib ss=$(SLOW_LIB) --kit-root $(PDK_ROOT) --out build/datasheets $(CELLS)
 
 views: environment cells extract lib datasheets
+
+# BLOCK
+# One 'make finish' from a clean folder, because the flow's separate targets restart from synthesis here.
+block: environment kit flow
+	@for view in $(TYPICAL_LIB) $(foreach cell,$(CELLS),build/lef/$(cell).lef build/gds/$(cell).gds); do \
+		test -f $$view || { echo "no $$view; run 'make views' first" >&2; exit 1; }; \
+	done
+	rm -rf $(BLOCK)
+	$(PY) -m sbd.block --lef build/lef --out $(BLOCK)/sbd_adder12.v
+	$(MAKE) -C $(BLOCK) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/config.mk \
+		FLOW_FILES=$(CURDIR)/flow VIEWS=$(CURDIR)/build BLOCK_NETLIST=$(CURDIR)/$(BLOCK)/sbd_adder12.v \
+		TRACKS=$(CURDIR)/flow/tracks.tcl finish
 
 update:
 	mkdir -p lef lib
@@ -72,6 +90,9 @@ compare: environment kit
 test: environment
 	$(PY) -m pytest -q tests
 
+netlist: environment
+	$(PY) -m sbd.netlist --generated $(BLOCK)/sbd_adder12.v --routed $(ROUTED)/6_final.v
+
 signoff: kit
 	signoff run $(CONFIG)
 
@@ -79,6 +100,7 @@ signoff: kit
 check: environment
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
+	$(MAKE) --no-print-directory netlist || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status

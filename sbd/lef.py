@@ -167,7 +167,7 @@ def _um(value, dbu):
 
 # VIA LANDINGS
 def read_macros(text):
-    """Pin and obstruction rectangles of each macro, by layer, in um."""
+    """Size, pin and obstruction rectangles by layer in um, and the use and direction of each pin, of each macro."""
     macros = {}
     macro = pin = None
     layer = None
@@ -178,7 +178,7 @@ def read_macros(text):
             continue
         key = words[0]
         if key == "MACRO":
-            macro = {"size": None, "pins": {}, "obs": {}, "uses": {}}
+            macro = {"size": None, "pins": {}, "obs": {}, "uses": {}, "directions": {}}
             macros[words[1]] = macro
         elif macro is None:
             continue
@@ -189,6 +189,8 @@ def read_macros(text):
             macro["pins"][pin] = {}
         elif key == "USE" and pin is not None:
             macro["uses"][pin] = words[1]
+        elif key == "DIRECTION" and pin is not None:
+            macro["directions"][pin] = words[1]
         elif key == "OBS":
             in_obs, pin = True, None
         elif key == "LAYER":

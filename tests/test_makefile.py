@@ -35,7 +35,7 @@ def tree(tmp_path):
 
 
 # BEFORE SETUP
-@pytest.mark.parametrize("target", ["views", "cells", "lib", "datasheets", "test", "check"])
+@pytest.mark.parametrize("target", ["views", "cells", "lib", "datasheets", "block", "test", "netlist", "check"])
 def test_target_before_setup_asks_for_setup(tree, target):
     result = make(tree, target)
     assert result.returncode != 0
@@ -71,3 +71,27 @@ def test_jobs_is_passed_to_the_characteriser(tree):
 
 def test_without_jobs_the_characteriser_takes_its_default(tree):
     assert "--jobs" not in characterise_line(tree)
+
+
+# BLOCK
+@pytest.fixture
+def ready(tree):
+    (tree / ".venv").mkdir()
+    (tree / ".venv" / "installed").write_text("")
+    return tree
+
+
+def test_block_without_flow_home_stops(ready, tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    result = make(ready, f"PDK_ROOT={tmp_path}", "FLOW_HOME=", "block")
+    assert result.returncode != 0
+    assert "FLOW_HOME is not set" in result.stderr
+
+
+def test_block_without_views_asks_for_them(ready, tmp_path):
+    (tmp_path / "ihp-sg13g2").mkdir()
+    (tmp_path / "flow").mkdir()
+    (tmp_path / "flow" / "Makefile").write_text("")
+    result = make(ready, f"PDK_ROOT={tmp_path}", f"FLOW_HOME={tmp_path / 'flow'}", "CELLS=sbd_pc_1", "block")
+    assert result.returncode != 0
+    assert "no build/lib/sg13g2_sbd_tt_1p20V_25C.lib; run 'make views' first" in result.stderr

@@ -1,0 +1,18 @@
+# SUPPLY NETS
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# GRID
+# The platform's grid puts its first TopMetal1 strap 13.6 um into the core on a 75.6 um pitch, which a core
+# of 25 um can't hold, so the straps here are 2.2 um wide on a 10.08 um pitch.
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1 TopMetal2}
+add_pdn_ring -grid {grid} -layers {TopMetal1 TopMetal2} -widths {5.0} -spacings {2.0} \
+  -core_offsets {4.5} -connect_to_pads
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -pitch {7.56} -offset {0} -followpins \
+  -extend_to_core_ring
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.200} -pitch {10.08} -offset {2.52} \
+  -extend_to_core_ring
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
+add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
