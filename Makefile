@@ -3,6 +3,7 @@ BASE_PYTHON ?= python3.11
 CONFIG = signoff/sg13g2_sbd.toml
 TYPICAL_LIB = build/lib/sg13g2_sbd_tt_1p20V_25C.lib
 SLOW_LIB = build/lib/sg13g2_sbd_ss_1p08V_125C.lib
+KIT_LIB = $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib
 BLOCK = build/block
 ROUTED = $(BLOCK)/results/ihp-sg13g2/sbd_adder12/base
 JOBS ?=  # decks at a time, the cores this process may use when empty
@@ -12,7 +13,7 @@ CELLS = $(shell $(PY) -c 'import tomllib; print(" ".join(tomllib.load(open("cell
 export PDK = ihp-sg13g2
 
 .NOTPARALLEL:
-.PHONY: setup environment kit flow cells extract lib datasheets views block update compare test netlist signoff check clean
+.PHONY: setup environment kit flow cells extract lib datasheets views block update compare test netlist timing signoff check clean
 
 # PYTHON ENVIRONMENT
 setup: .venv/installed
@@ -93,6 +94,12 @@ test: environment
 netlist: environment
 	$(PY) -m sbd.netlist --generated $(BLOCK)/sbd_adder12.v --routed $(ROUTED)/6_final.v
 
+timing: environment kit
+	$(PY) -m sbd.sta --netlist $(ROUTED)/6_final.v --spef $(ROUTED)/6_final.spef --sdc $(ROUTED)/6_final.sdc \
+		--top sbd_adder12 --work $(BLOCK)/sta \
+		--corner tt=$(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib,$(TYPICAL_LIB) \
+		--corner ss=$(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib,$(SLOW_LIB)
+
 signoff: kit
 	signoff run $(CONFIG)
 
@@ -101,6 +108,7 @@ check: environment
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	$(MAKE) --no-print-directory netlist || status=1; \
+	$(MAKE) --no-print-directory timing || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status

@@ -14,14 +14,6 @@ KIT_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 REQ_DRIVER = "sg13g2_buf_4"
 ADD3_MDELAY = "sbd_mdelay4_1"
 
-# Parts of the adder that the netlist does not hold yet; block ports stand in for their pins.
-LACKS = (
-    "ADD3, four latches, the LACK AND4, MD_PC and SBD_ACK of each wrapper "
-    "(each wrapper's ACK is an input port, and its PC and CK are output ports)",
-    "the sbd_c2_1 join of the ADD3 ACK outputs and the INC3 chain with its SBD_PC, MD_PC and sum logic",
-    "the decap, tie, fill, antenna and spare cells of our library",
-)
-
 
 class BlockError(ValueError):
     pass

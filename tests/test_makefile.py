@@ -35,7 +35,7 @@ def tree(tmp_path):
 
 
 # BEFORE SETUP
-@pytest.mark.parametrize("target", ["views", "cells", "lib", "datasheets", "block", "test", "netlist", "check"])
+@pytest.mark.parametrize("target", ["views", "cells", "lib", "datasheets", "block", "test", "netlist", "timing", "check"])
 def test_target_before_setup_asks_for_setup(tree, target):
     result = make(tree, target)
     assert result.returncode != 0
