@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before any design work by reviewers who had not worked on the plan and had only the requirements and the plan to go on. They worked concrete cases through it with the kit's models in ngspice (one of them in OpenROAD), and each finding below comes with the case that failed. Every finding led to a change of the plan, without easing any requirement.
 
-The parts built so far are the row template, the rule table, the dense drawing helpers, SBD_PC, MDelay, the characteriser, the ``mdelay_edges`` bench and its fault, and the comparison with kit cells. Where the covering part is not built yet, the last column names the part that will carry it and its item in the order of work.
+The parts built so far are the row template, the rule table, the dense drawing helpers, SBD_PC, MDelay, the characteriser, the ``mdelay_edges`` bench and its fault, the comparison with kit cells, and the first routed block with its netlist compare and timing check. Where the covering part is not built yet, the last column names the part that will carry it and its item in the order of work.
 
 Design review of the architecture
 ---------------------------------
@@ -21,7 +21,7 @@ Design review of the architecture
      - OpenROAD's ``remove_buffers`` deletes MDelay, whose Liberty function is a buffer. CK then follows REQ, the latches take precharged zeros and the wrapper deadlocks.
      - high
      - All instances of the block netlist are set dont_touch ahead of the first resizer step, and the flow runs without timing-driven placement, port buffering or timing repair. The block benches use the routed netlist with its SPEF.
-     - Test of the routed netlist against the generated one, instance by instance, and signoff ``routed``, with the first routed block (order of work item 3)
+     - ``make netlist`` (``sbd/netlist.py``) on every CI run, which finds the 12 generated instances in the routed netlist and nothing else. ``tests/test_netlist.py`` shows that a copy of the routed netlist with ``add3_2_mdelay`` removed fails. Signoff ``routed`` passes on the same block.
    * - D2
      - TSPC latch nodes float in ordinary idle time. A stored value was lost after 2.4 to 15 us at ss and after about 40 us at tt.
      - medium
@@ -46,7 +46,7 @@ Design review of the architecture
      - The ORFS platform's track file puts Metal2 on a 0.42 um pitch in x and Metal1 and Metal3 on 0.48 um in y, the transpose of the cells' pin grid.
      - low
      - The flow is given our own track file, with the vertical layers on a 0.48 um pitch in x and the horizontal ones on 0.42 um in y.
-     - Detailed routing with no violations in signoff ``routed``, with the first routed block (item 3)
+     - ``flow/tracks.tcl`` in ``make block``, and signoff ``routed``. The study of the routing tracks (``doc/studies/tracks.rst``, runs of 2026-12-19) found no off-track via with our file and 17 of 63 with the platform's.
    * - D7
      - With Din=Dout detection tied high, ACK still came late enough after Q settled that Q sampled at ACK was right, so ``handshake`` passed with the fault.
      - high
@@ -170,7 +170,7 @@ The change of plan to a dense template wired in Metal1 and poly, the rule for dr
      - The 96.6 ps ``max_transition`` of MDelay A was gated nowhere, and the plan named only REQ. ``routed`` judges DRC and LVS alone and ORFS times at tt only. A REQ net of about 20 fF on ``sg13g2_buf_1`` rises in 90 ps at tt and 140 ps at ss. MD_PC's A is driven from PC through an inverter (129 ps at ss into 12 fF), and the MDelay of INC3 stage 0 sees the INC3 PC (155 ps at ss at 23.4 fF). Each added stage adds about 2 fF to A.
      - medium
      - Every net that reaches an A pin is driven to meet its ``max_transition``. The block timing check (``sbd/sta.py``) runs OpenSTA with the kit's and our Liberty at tt and ss on the routed SPEF and fails CI on any ``max_transition`` or ``max_capacitance`` violation. It runs after every place and route and again when a stage count changes.
-     - The block timing check, with the first routed block (item 3) and again with the matching step (item 6). Pending row ``brief:block:req_drive``.
+     - ``make timing`` on every CI run. Each REQ net is driven by ``sg13g2_buf_4``, and the worst A pin sees 48.8 ps at ss (``doc/studies/block_timing.rst``, which also compares it with ngspice). The check runs again whenever the stage count changes, since CI rebuilds the block.
    * - D14
      - ``handshake`` needs a whole ADD3 wrapper with MD_PC, which comes two steps after the latch, so its locked rows would stay pending and the Din=Dout fault would have no row that passes without it.
      - medium

@@ -66,7 +66,7 @@ PyPI packages come from `requirements.txt`, with exact versions. The other tools
 - Port buffering, timing-driven placement and timing repair are off.
 - `tracks.tcl` puts the vertical layers on 0.48 um in x and the horizontal ones on 0.42 um in y, as the site and the technology LEF do. The platform's file has the reverse (`doc/studies/tracks.rst`).
 - `pdn.tcl` is the platform's grid with TopMetal1 straps on a 10.08 um pitch, because the platform's 75.6 um pitch does not fit the block's 25 um core.
-- Row gaps get the kit's fill cells only, because its decap cells break M1.b. No metal fill is drawn, since the routed block passes the kit's DRC without it.
+- Row gaps get the kit's fill cells only, because its decap cells break M1.b. No metal fill is drawn, because sign-off's DRC of the routed block passes without it. That check leaves out the density rules, which belong to the chip that takes the block.
 
 The block is then judged three ways. `make netlist` checks that the routed netlist holds exactly the generated instances, `make timing` checks every slew and capacitance limit at tt and ss on the routed SPEF, and sign-off's `routed` check runs the kit's DRC and LVS on the routed GDS.
 
