@@ -1,0 +1,12 @@
+VERSION 5.8 ;
+DESIGN case ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 5760 4620 ) ;
+TRACKS X 480 DO 10 STEP 480 LAYER Metal2 ;
+TRACKS Y 420 DO 10 STEP 420 LAYER Metal3 ;
+NETS 1 ;
+    - a + USE SIGNAL
+      + ROUTED Metal3 ( 480 420 0 ) ( * 1680 ) Via2_YX ( 3840 * )
+      NEW Metal3 ( 2400 420 ) ( * 960 ) ;
+END NETS
+END DESIGN
