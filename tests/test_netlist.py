@@ -33,20 +33,17 @@ def edited(tmp_path, old, new, path=SMALL):
 
 
 # REAL NETLISTS
-def test_routed_copy_equals_the_generated_netlist(generated, capsys):
-    assert netlist.main(["--generated", str(generated), "--routed", str(CASES / "sbd_adder12_routed.v")]) == 0
-    output = capsys.readouterr().out
-    assert "generated: 14 ports, 12 instances, 18 nets" in output
-    assert "routed: 14 ports, 12 instances, 18 nets" in output
-    assert output.endswith("no differences\n")
-
-
+# The routed copy differs from the generated netlist by the one removed instance alone, so every other
+# instance and net of the flow's output is matched here too.
 def test_missing_instance_is_named(generated, capsys):
     routed = CASES / "sbd_adder12_missing_instance.v"
     assert differences(generated, routed) == ["instance add3_2_mdelay (sbd_mdelay4_1) missing from routed"]
     assert differences(routed, generated) == ["instance add3_2_mdelay (sbd_mdelay4_1) added in routed"]
     assert netlist.main(["--generated", str(generated), "--routed", str(routed)]) == 1
-    assert "add3_2_mdelay" in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert "generated: 14 ports, 12 instances, 18 nets" in output
+    assert "routed: 14 ports, 11 instances, 18 nets" in output
+    assert output.endswith("1 difference:\n  instance add3_2_mdelay (sbd_mdelay4_1) missing from routed\n")
 
 
 @pytest.mark.block

@@ -89,7 +89,7 @@ def test_units_scale_the_length(tmp_path):
 
 def test_diagonal_segment_fails(tmp_path):
     path = edited(tmp_path, "( * 1020 )", "( 2880 1020 )", "lengths.def")
-    assert re.match(rf"{re.escape(str(path))}:11: segment .* neither horizontal nor vertical", failure(path))
+    assert re.match(rf"{re.escape(str(path))}:12: segment .* neither horizontal nor vertical", failure(path))
 
 
 # PINS
@@ -112,7 +112,7 @@ def test_pins_not_counted_without_lef():
 
 
 def test_missing_macro_fails():
-    assert failure(CASES / "pins.def", {}) == f"{CASES / 'pins.def'}:14: no LEF macro case_cell for u1"
+    assert failure(CASES / "pins.def", {}) == f"{CASES / 'pins.def'}:15: no LEF macro case_cell for u1"
 
 
 def test_block_pin_orientation_matters(tmp_path, cells):
@@ -142,33 +142,33 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_line_fails_with_its_line():
     path = CASES / "garbled.def"
-    assert failure(path) == f"{path}:9: expected a coordinate, found '38q0'"
+    assert failure(path) == f"{path}:10: expected a coordinate, found '38q0'"
 
 
 def test_missing_tracks_for_a_via_fail():
     path = CASES / "no_tracks.def"
-    assert failure(path) == f"{path}:9: no TRACKS X for Metal2, which via Via1_YY joins"
+    assert failure(path) == f"{path}:10: no TRACKS X for Metal2, which via Via1_YY joins"
 
 
 def test_missing_tracks_for_a_wire_fail():
     path = CASES / "no_tracks_wire.def"
-    assert failure(path) == f"{path}:9: no TRACKS for Metal4"
+    assert failure(path) == f"{path}:10: no TRACKS for Metal4"
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("Via2_YX ;\n    - last", "Via9_YX ;\n    - last", ":26: 'Via9_YX' is neither a point"),
-    ("Metal2 ( 1440 1261 ) Via2_YX", "Metal1 ( 1440 1261 ) Via2_YX", ":26: via Via2_YX joins Metal2 and Metal3, not Metal1"),
-    ("Metal1 ( 960 840 ) Via1_YY", "Metal1 Via1_YY", ":22: via Via1_YY before any point"),
-    ("Metal1 ( 960 840 ) Via1_YY", "Metal7 ( 960 840 ) Via1_YY", ":22: 'Metal7' is not a routing layer"),
-    ("- on + USE SIGNAL", "- on + USE SIGNAL + SPLIT", ":21: unknown '+ SPLIT'"),
-    ("TRACKS Y 420 DO 10 STEP 420 LAYER Metal1", "TRACKS Y 420 DO 0 STEP 420 LAYER Metal1", ":8: 0 tracks at step 420"),
-    ("UNITS DISTANCE MICRONS 1000", "UNITS DISTANCE MICRONS many", ":5: expected units per micron, found 'many'"),
-    ("+ LAYERS Metal2 Via2 Metal3", "+ LAYERS Metal2 Via2 Metal2", ":14: via via2_case joins 1 routing layers, not 2"),
+    ("Via2_YX ;\n    - last", "Via9_YX ;\n    - last", ":27: 'Via9_YX' is neither a point"),
+    ("Metal2 ( 1440 1261 ) Via2_YX", "Metal1 ( 1440 1261 ) Via2_YX", ":27: via Via2_YX joins Metal2 and Metal3, not Metal1"),
+    ("Metal1 ( 960 840 ) Via1_YY", "Metal1 Via1_YY", ":23: via Via1_YY before any point"),
+    ("Metal1 ( 960 840 ) Via1_YY", "Metal7 ( 960 840 ) Via1_YY", ":23: 'Metal7' is not a routing layer"),
+    ("- on + USE SIGNAL", "- on + USE SIGNAL + SPLIT", ":22: unknown '+ SPLIT'"),
+    ("TRACKS Y 420 DO 10 STEP 420 LAYER Metal1", "TRACKS Y 420 DO 0 STEP 420 LAYER Metal1", ":9: 0 tracks at step 420"),
+    ("UNITS DISTANCE MICRONS 1000", "UNITS DISTANCE MICRONS many", ":6: expected units per micron, found 'many'"),
+    ("+ LAYERS Metal2 Via2 Metal3", "+ LAYERS Metal2 Via2 Metal2", ":15: via via2_case joins 1 routing layers, not 2"),
     ("END NETS\nEND DESIGN\n", "END NETS\n", ": no END DESIGN"),
     ("END NETS\nEND DESIGN\n", "", ": section NETS has no END"),
-    ("END NETS\n", "", ":39: END DESIGN inside section NETS, which has no END"),
-    ("END VIAS\n", "END PINS\n", ":15: END PINS inside section VIAS"),
-    ("Via1_YY ;\nEND NETS", "Via1_YY\nEND NETS", ":37: statement - has no ';'"),
+    ("END NETS\n", "", ":40: END DESIGN inside section NETS, which has no END"),
+    ("END VIAS\n", "END PINS\n", ":16: END PINS inside section VIAS"),
+    ("Via1_YY ;\nEND NETS", "Via1_YY\nEND NETS", ":38: statement - has no ';'"),
 ])
 def test_bad_statement_fails(tmp_path, old, new, message):
     path = edited(tmp_path, old, new)
@@ -184,7 +184,7 @@ def test_command_prints_both_figures(capsys):
     assert re.search(r"Metal1-Metal2\s+3\s+1\n", output)
     assert re.search(r"all\s+4\s+1\n", output)
     assert "Pins reached by vias 3, by an off-track via 1\n  u1/Z\n" in output
-    assert "z Via1_YY (2401 1680) line 29, off Metal2" in output
+    assert "z Via1_YY (2401 1680) line 30, off Metal2" in output
 
 
 def test_command_fails_on_missing_file(tmp_path, capsys):
