@@ -94,6 +94,23 @@ STUDIES = (
             Arc("A", "Z", "fall", {"A": 1}),
         ),
     ),
+    Study(
+        cell="sbd_ack_1",
+        outputs=("ACK",),
+        # Drive-1 kit cells with ACK fed back as in the cell: G = REQ | !PCDONE, SB = !(LACK | ACK & G) and
+        # ACK = RN & !SB, so LACK reaches ACK through two gates in both versions.
+        composite=(
+            ("sg13g2_nand2b_1", {"A_N": "REQ", "B": "PCDONE", "Y": "G"}),
+            ("sg13g2_a21oi_1", {"A1": "ACK", "A2": "G", "B1": "LACK", "Y": "SB"}),
+            ("sg13g2_nor2b_1", {"A": "SB", "B_N": "RN", "Y": "ACK"}),
+        ),
+        # RN low first clears ACK for the rise, and LACK high first sets it for the falls.
+        arcs=(
+            Arc("LACK", "ACK", "rise", {"LACK": 0, "REQ": 1, "PCDONE": 0, "RN": 1}, {"RN": 0}),
+            Arc("REQ", "ACK", "fall", {"LACK": 0, "REQ": 1, "PCDONE": 1, "RN": 1}, {"LACK": 1}),
+            Arc("PCDONE", "ACK", "fall", {"LACK": 0, "REQ": 0, "PCDONE": 0, "RN": 1}, {"LACK": 1}),
+        ),
+    ),
 )
 
 
@@ -423,7 +440,8 @@ def table(studies, results, corners, kit_lef):
         lines.append(f"{study.cell}: {sites(read(ROOT / 'lef' / f'{study.cell}.lef'), study.cell)} sites, "
                      f"kit composite {listed.replace('``', '')}, {total} sites")
     lines.append("")
-    heading = f"{'cell':14} {'arc':16} {'corner':6}"
+    width = max(len(arc.name) for study in studies for arc in study.arcs)
+    heading = f"{'cell':14} {'arc':{width}} {'corner':6}"
     for name, unit in (("delay", "ps"), ("transition", "ps"), ("energy", "fJ")):
         heading += f" {name + ' ' + unit:>14} {'kit':>7} {'ratio':>6}"
     lines.append(heading)
@@ -431,7 +449,7 @@ def table(studies, results, corners, kit_lef):
         for arc in study.arcs:
             for corner in corners:
                 figure = results[study.cell, arc.name, corner]
-                row = f"{study.cell:14} {arc.name:16} {corner:6}"
+                row = f"{study.cell:14} {arc.name:{width}} {corner:6}"
                 for name in FIGURES:
                     ours, kit = figure["ours"][name], figure["kit"][name]
                     row += f" {ours:14.1f} {kit:7.1f} {ratio(ours, kit):6.2f}"

@@ -61,7 +61,7 @@ Design review of the architecture
      - A 2.507 ns CK edge with D and Q both 0 pushed Q up to 1.21 V (tt) and 0.60 V (ss), dropping LACK and passing a false 1, although the Liberty table still covered that slew.
      - medium
      - CK has a 0.5 ns ``max_transition``, where its index stops. The characteriser also runs the unchanged-data vector at that slew.
-     - The characteriser's test at the top CK slew and signoff ``arcs``, with the TSPC latch (item 4)
+     - The characteriser's clock check, which runs every stored-value-kept state at the CK ``max_transition`` and stops the run if Q leaves its rail by more than 0.1 VDD (``tests/test_characterise_constraint.py``), and signoff ``arcs``. Both come into force with the TSPC latch (item 4).
    * - D10
      - Simulating the 2,000-transistor block at about 7 core-seconds per ns needs about 108 core-minutes for 136 pairs at two corners, and one ss run exceeds a bench time-out.
      - high
@@ -133,7 +133,7 @@ The departures of the first two cells from the plan were reviewed by a reviewer 
      - RN released 100 ps after REQ rises delays PC by 88 ps at tt, more than one MDelay stage, so the first result after reset can be latched before ADD3 has evaluated. Nothing checks the order.
      - low
      - RN must be released before REQ rises. A bench row and the Liberty or testbench check come with SBD_ACK, which shares the reset.
-     - Pending row ``brief:liberty:sbd_pc_1:rn_recovery``
+     - ``recovery_rising`` and ``removal_rising`` of RN against REQ in the Liberty (76.4 and 206.5 ps at tt, 116.7 and 265.7 ps at ss), with ``$recovery`` and ``$removal`` in the model. Signoff refuses both types for this cell, because by its statetable the falling REQ stores, so they stand on the pending list as ``tool:`` rows and ``tests/test_constraint_views.py`` re-simulates them instead. SBD_ACK has the same pair for RN against LACK (392.6 and 46.3 ps at tt, 513.0 and 55.1 ps at ss), with the same ``tool:`` rows and the same stand-in test.
    * - F3
      - Pin A of MDelay offered one via landing, because the cell's own Via1 and Metal2 covered the second track of the pin bar.
      - low
@@ -143,7 +143,7 @@ The departures of the first two cells from the plan were reviewed by a reviewer 
      - A low pulse of 66 to 74 ps on A (tt) leaves the chain part-reset and gives early Z edges, and a REQ pulse of 170 ps or more latches PC high with no CK. The four-phase protocol rules both out, so only a glitch can cause them.
      - low
      - ``min_pulse_width`` on A and REQ in Liberty and ``$width`` checks in the models.
-     - Pending row ``brief:liberty:min_pulse_width``
+     - ``min_pulse_width`` high on REQ (107.9 ps at tt, 150.5 ps at ss), judged by signoff ``arcs``, and low and high on A (80.6 and 414.8 ps at tt, 117.1 and 659.3 ps at ss), which signoff does not simulate for a cell without state, so ``tests/test_constraint_views.py`` re-simulates them. The high pulse on A covers the REQ pulse that sets PC but gives no CK, since REQ drives A. Each model has the matching ``$width`` checks.
 
 Among the cases that held were the bench itself (reproduced at 1.054 and 0.951), 20 fF on Z against routed CK wires of 2.3 to 8.1 fF, the complementary networks and power-up of SBD_PC, REQ rising right after ACK falls, Metal2 inside the cells against vertical routes and abutment, and OpenSTA reading both corner libraries.
 

@@ -92,6 +92,13 @@ library (sg13g2_sbd_ss_1p08V_125C) {
       capacitance : 0.00165277;
       rise_capacitance : 0.00165502;
       fall_capacitance : 0.00165051;
+      timing () {
+        related_pin : "REQ";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.150463");
+        }
+      }
       internal_power () {
         fall_power (passive_energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
@@ -114,6 +121,20 @@ library (sg13g2_sbd_ss_1p08V_125C) {
       capacitance : 0.00186187;
       rise_capacitance : 0.00186919;
       fall_capacitance : 0.00185454;
+      timing () {
+        related_pin : "REQ";
+        timing_type : recovery_rising;
+        rise_constraint (scalar) {
+          values ("0.116667");
+        }
+      }
+      timing () {
+        related_pin : "REQ";
+        timing_type : removal_rising;
+        rise_constraint (scalar) {
+          values ("0.265741");
+        }
+      }
     }
     pin (PC) {
       direction : "output";
@@ -335,6 +356,16 @@ library (sg13g2_sbd_ss_1p08V_125C) {
       capacitance : 0.011117;
       rise_capacitance : 0.0111228;
       fall_capacitance : 0.0111112;
+      timing () {
+        related_pin : "A";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.659259");
+        }
+        fall_constraint (scalar) {
+          values ("0.11713");
+        }
+      }
     }
     pin (Z) {
       direction : "output";
@@ -411,6 +442,438 @@ library (sg13g2_sbd_ss_1p08V_125C) {
             "0.0285849, 0.0289194, 0.0289574, 0.0289654, 0.0289693", \
             "0.0283403, 0.0286823, 0.0287315, 0.0287422, 0.0287479", \
             "0.0281421, 0.0284862, 0.0285448, 0.0285585, 0.0285659" \
+          );
+        }
+      }
+    }
+  }
+  cell (sbd_ack_1) {
+    area : 19.9584;
+    dont_use : true;
+    cell_leakage_power : 1006.93;
+    leakage_power () {
+      value : 661.734;
+      when : "!LACK&!REQ&!PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 766.877;
+      when : "!LACK&!REQ&!PCDONE&RN&!ACK";
+    }
+    leakage_power () {
+      value : 1295.46;
+      when : "!LACK&!REQ&!PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 1003.82;
+      when : "!LACK&!REQ&PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 1091.24;
+      when : "!LACK&!REQ&PCDONE&RN&!ACK";
+    }
+    leakage_power () {
+      value : 654.429;
+      when : "!LACK&REQ&!PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 761.493;
+      when : "!LACK&REQ&!PCDONE&RN&!ACK";
+    }
+    leakage_power () {
+      value : 1107.81;
+      when : "!LACK&REQ&!PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 997.544;
+      when : "!LACK&REQ&PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 1105.66;
+      when : "!LACK&REQ&PCDONE&RN&!ACK";
+    }
+    leakage_power () {
+      value : 1807.26;
+      when : "!LACK&REQ&PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 747.172;
+      when : "LACK&!REQ&!PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 841.234;
+      when : "LACK&!REQ&!PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 1087.22;
+      when : "LACK&!REQ&PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 1395.73;
+      when : "LACK&!REQ&PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 741.9;
+      when : "LACK&REQ&!PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 803.776;
+      when : "LACK&REQ&!PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 1081.95;
+      when : "LACK&REQ&PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 1179.45;
+      when : "LACK&REQ&PCDONE&RN&ACK";
+    }
+    statetable ("LACK REQ PCDONE RN", "IQ") {
+      table : "- - - L : - : L, \
+               H - - H : - : H, \
+               L H - H : - : N, \
+               L L L H : - : N, \
+               L L H H : - : L";
+    }
+    pin (LACK) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00230793;
+      rise_capacitance : 0.00244723;
+      fall_capacitance : 0.00216864;
+    }
+    pin (REQ) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00216727;
+      rise_capacitance : 0.00216378;
+      fall_capacitance : 0.00217075;
+      internal_power () {
+        rise_power (passive_energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ( \
+            "-0.00107204, -0.00114763, -0.00118928, -0.00120393, -0.00121644" \
+          );
+        }
+      }
+    }
+    pin (PCDONE) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00302114;
+      rise_capacitance : 0.00302083;
+      fall_capacitance : 0.00302145;
+      internal_power () {
+        fall_power (passive_energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ( \
+            "0.0050982, 0.00494932, 0.00510533, 0.0054733, 0.00635894" \
+          );
+        }
+      }
+    }
+    pin (RN) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00213666;
+      rise_capacitance : 0.00209347;
+      fall_capacitance : 0.00217985;
+      timing () {
+        related_pin : "LACK";
+        timing_type : recovery_rising;
+        rise_constraint (scalar) {
+          values ("0.512963");
+        }
+      }
+      timing () {
+        related_pin : "LACK";
+        timing_type : removal_rising;
+        rise_constraint (scalar) {
+          values ("0.0550926");
+        }
+      }
+    }
+    pin (ACK) {
+      direction : "output";
+      state_function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "LACK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "RN";
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.126375, 0.231472, 0.411024, 0.597504, 0.908099", \
+            "0.16059, 0.265561, 0.445336, 0.631845, 0.942438", \
+            "0.245161, 0.351058, 0.531192, 0.717946, 1.02868", \
+            "0.322503, 0.433766, 0.613942, 0.800523, 1.11125", \
+            "0.422581, 0.547916, 0.728441, 0.914927, 1.22541" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0413599, 0.175145, 0.429614, 0.696353, 1.14096", \
+            "0.0413091, 0.175192, 0.429639, 0.696366, 1.14096", \
+            "0.0457278, 0.175711, 0.429775, 0.696378, 1.14101", \
+            "0.0569535, 0.179581, 0.430713, 0.696714, 1.14101", \
+            "0.0785968, 0.191889, 0.43426, 0.698602, 1.1421" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.202182, 0.312855, 0.472147, 0.632549, 0.89799", \
+            "0.225249, 0.335809, 0.495155, 0.65559, 0.921039", \
+            "0.305646, 0.416173, 0.575823, 0.736369, 1.00191", \
+            "0.390696, 0.503664, 0.664772, 0.825373, 1.09088", \
+            "0.505378, 0.623853, 0.785121, 0.946954, 1.21381" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0589435, 0.16475, 0.361534, 0.571781, 0.924992", \
+            "0.0590202, 0.164977, 0.361469, 0.57172, 0.924993", \
+            "0.0604396, 0.165243, 0.361588, 0.571829, 0.925029", \
+            "0.0701496, 0.170805, 0.364452, 0.572935, 0.92533", \
+            "0.0896699, 0.179291, 0.369964, 0.578703, 0.929843" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "REQ";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!LACK&PCDONE&RN";
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.235451, 0.346427, 0.506026, 0.666533, 0.93204", \
+            "0.261737, 0.372716, 0.53236, 0.692874, 0.958373", \
+            "0.324989, 0.435907, 0.595704, 0.756308, 1.02188", \
+            "0.391528, 0.506734, 0.667708, 0.828448, 1.09406", \
+            "0.483774, 0.608007, 0.771642, 0.933075, 1.19919" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.058922, 0.164706, 0.361491, 0.571741, 0.924966", \
+            "0.058917, 0.164764, 0.361484, 0.57171, 0.924939", \
+            "0.0597918, 0.164962, 0.361458, 0.571774, 0.925012", \
+            "0.0665283, 0.169577, 0.363492, 0.572643, 0.925308", \
+            "0.0800354, 0.179975, 0.369369, 0.576656, 0.927848" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "PCDONE";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!LACK&!REQ&RN";
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.263542, 0.374601, 0.534288, 0.694858, 0.960419", \
+            "0.296802, 0.407882, 0.567597, 0.728154, 0.993695", \
+            "0.360784, 0.471808, 0.631538, 0.792121, 1.05767", \
+            "0.4146, 0.525641, 0.685411, 0.846012, 1.11158", \
+            "0.489159, 0.600175, 0.760001, 0.920626, 1.18621" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0589708, 0.164727, 0.361347, 0.571727, 0.924996", \
+            "0.0590683, 0.164724, 0.361476, 0.57172, 0.92495", \
+            "0.059016, 0.164836, 0.361413, 0.57168, 0.924977", \
+            "0.0591059, 0.164832, 0.361396, 0.571751, 0.925003", \
+            "0.0592634, 0.165059, 0.361553, 0.57171, 0.925001" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!LACK";
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.114325, 0.220221, 0.374637, 0.533204, 0.797157", \
+            "0.148625, 0.255064, 0.409647, 0.568207, 0.832169", \
+            "0.239584, 0.350206, 0.505242, 0.663875, 0.927888", \
+            "0.321386, 0.44637, 0.602925, 0.76122, 1.02497", \
+            "0.43061, 0.581438, 0.742669, 0.901225, 1.1647" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0485082, 0.152527, 0.347649, 0.558493, 0.912402", \
+            "0.0488224, 0.152624, 0.347666, 0.558532, 0.912401", \
+            "0.0592764, 0.154975, 0.348064, 0.558596, 0.912389", \
+            "0.0804179, 0.166477, 0.351407, 0.559632, 0.912474", \
+            "0.114219, 0.191453, 0.361882, 0.564943, 0.914746" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "LACK";
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.103274, 0.206259, 0.38538, 0.571774, 0.882303", \
+            "0.133633, 0.236883, 0.416302, 0.602724, 0.913318", \
+            "0.209299, 0.314085, 0.493635, 0.680174, 0.990837", \
+            "0.272762, 0.380351, 0.560438, 0.746757, 1.05725", \
+            "0.352752, 0.470459, 0.648983, 0.835458, 1.14623" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0403285, 0.174746, 0.42976, 0.696376, 1.14101", \
+            "0.0404892, 0.175318, 0.429721, 0.696393, 1.14099", \
+            "0.0477931, 0.176817, 0.429833, 0.696403, 1.141", \
+            "0.0611162, 0.180236, 0.431683, 0.69738, 1.14104", \
+            "0.0849057, 0.188631, 0.43443, 0.699747, 1.14312" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.100985, 0.190131, 0.342523, 0.500967, 0.764896", \
+            "0.135035, 0.224407, 0.37695, 0.535416, 0.79935", \
+            "0.222751, 0.314735, 0.467307, 0.625819, 0.889768", \
+            "0.298445, 0.395988, 0.549048, 0.70711, 0.970743", \
+            "0.399585, 0.508826, 0.661846, 0.819984, 1.08365" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.035696, 0.142631, 0.345173, 0.557656, 0.912006", \
+            "0.035914, 0.142642, 0.345172, 0.557653, 0.912008", \
+            "0.0442915, 0.144007, 0.345103, 0.557692, 0.912067", \
+            "0.0581263, 0.150454, 0.347409, 0.558667, 0.912175", \
+            "0.0813973, 0.162962, 0.352792, 0.562305, 0.914594" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LACK";
+        when : "RN";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.00587361, 0.0062694, 0.00633178, 0.00633521, 0.00633343", \
+            "0.00576802, 0.00614477, 0.00624064, 0.00624979, 0.00624565", \
+            "0.00482511, 0.00510934, 0.00525843, 0.00530276, 0.00532373", \
+            "0.00485901, 0.00509307, 0.00522639, 0.00528379, 0.00532666", \
+            "0.00519634, 0.00613395, 0.006275, 0.00633462, 0.00638864" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0104371, 0.0107534, 0.010816, 0.0108266, 0.0108269", \
+            "0.0102912, 0.0105958, 0.0106687, 0.0106814, 0.0106822", \
+            "0.0102574, 0.0105057, 0.0106264, 0.0106612, 0.0106768", \
+            "0.0104716, 0.0106546, 0.0107954, 0.0108481, 0.0108787", \
+            "0.0111368, 0.0112115, 0.0113464, 0.0114123, 0.0114594" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "REQ";
+        when : "!LACK&PCDONE&RN";
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0122403, 0.0126218, 0.0127414, 0.0127701, 0.0127823", \
+            "0.0121138, 0.0124946, 0.0126209, 0.0126502, 0.0126619", \
+            "0.011975, 0.0123084, 0.0124583, 0.0125017, 0.0125231", \
+            "0.0119646, 0.0122378, 0.0124038, 0.0124625, 0.0124971", \
+            "0.0122191, 0.0123818, 0.0125431, 0.0126143, 0.0126653" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "PCDONE";
+        when : "!LACK&!REQ&RN";
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0111578, 0.011549, 0.0116863, 0.0117232, 0.0117417", \
+            "0.0109459, 0.011339, 0.011478, 0.0115148, 0.011533", \
+            "0.0110041, 0.0113917, 0.0115343, 0.0115724, 0.0115912", \
+            "0.0113424, 0.0117211, 0.0118683, 0.0119088, 0.0119292", \
+            "0.0122252, 0.0125881, 0.0127404, 0.0127856, 0.0128098" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RN";
+        when : "!LACK";
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.00975098, 0.00997384, 0.00997109, 0.00996707, 0.00996326", \
+            "0.0095316, 0.00980409, 0.00982655, 0.00982455, 0.00982002", \
+            "0.00939255, 0.00965898, 0.00975685, 0.00978028, 0.00979022", \
+            "0.00959376, 0.00978124, 0.00990258, 0.0099436, 0.00996709", \
+            "0.0102753, 0.0102918, 0.0103984, 0.0104495, 0.0104863" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RN";
+        when : "LACK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.00510753, 0.00534019, 0.00542263, 0.00541132, 0.00540152", \
+            "0.00490123, 0.0051714, 0.00521905, 0.00522016, 0.00521665", \
+            "0.00482845, 0.00512251, 0.00523216, 0.00526059, 0.00527378", \
+            "0.00504856, 0.00524676, 0.0053725, 0.00542113, 0.00548947", \
+            "0.00571103, 0.00585713, 0.00598297, 0.0060396, 0.00608451" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.00786241, 0.00808655, 0.0080886, 0.0080865, 0.00808415", \
+            "0.00760753, 0.00786989, 0.00789832, 0.00790005, 0.00789871", \
+            "0.00750807, 0.00777717, 0.00787281, 0.00789697, 0.0079086", \
+            "0.00780177, 0.00801892, 0.00814154, 0.00818288, 0.00816919", \
+            "0.00841057, 0.00852612, 0.00865623, 0.00871233, 0.00875161" \
           );
         }
       }

@@ -92,6 +92,13 @@ library (sg13g2_sbd_tt_1p20V_25C) {
       capacitance : 0.00169526;
       rise_capacitance : 0.00170002;
       fall_capacitance : 0.0016905;
+      timing () {
+        related_pin : "REQ";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.10787");
+        }
+      }
       internal_power () {
         fall_power (passive_energy_5) {
           index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
@@ -114,6 +121,20 @@ library (sg13g2_sbd_tt_1p20V_25C) {
       capacitance : 0.00192473;
       rise_capacitance : 0.00193203;
       fall_capacitance : 0.00191744;
+      timing () {
+        related_pin : "REQ";
+        timing_type : recovery_rising;
+        rise_constraint (scalar) {
+          values ("0.0763889");
+        }
+      }
+      timing () {
+        related_pin : "REQ";
+        timing_type : removal_rising;
+        rise_constraint (scalar) {
+          values ("0.206481");
+        }
+      }
     }
     pin (PC) {
       direction : "output";
@@ -335,6 +356,16 @@ library (sg13g2_sbd_tt_1p20V_25C) {
       capacitance : 0.0114774;
       rise_capacitance : 0.0114895;
       fall_capacitance : 0.0114654;
+      timing () {
+        related_pin : "A";
+        timing_type : min_pulse_width;
+        rise_constraint (scalar) {
+          values ("0.414815");
+        }
+        fall_constraint (scalar) {
+          values ("0.0805556");
+        }
+      }
     }
     pin (Z) {
       direction : "output";
@@ -411,6 +442,438 @@ library (sg13g2_sbd_tt_1p20V_25C) {
             "0.0351922, 0.0356347, 0.0357115, 0.0357292, 0.0357393", \
             "0.0348539, 0.0352877, 0.0353806, 0.0354031, 0.0354165", \
             "0.0345942, 0.0350126, 0.035118, 0.0351449, 0.0351611" \
+          );
+        }
+      }
+    }
+  }
+  cell (sbd_ack_1) {
+    area : 19.9584;
+    dont_use : true;
+    cell_leakage_power : 185.707;
+    leakage_power () {
+      value : 176.431;
+      when : "!LACK&!REQ&!PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 178.96;
+      when : "!LACK&!REQ&!PCDONE&RN&!ACK";
+    }
+    leakage_power () {
+      value : 220.763;
+      when : "!LACK&!REQ&!PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 207.832;
+      when : "!LACK&!REQ&PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 210.402;
+      when : "!LACK&!REQ&PCDONE&RN&!ACK";
+    }
+    leakage_power () {
+      value : 154.699;
+      when : "!LACK&REQ&!PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 159.997;
+      when : "!LACK&REQ&!PCDONE&RN&!ACK";
+    }
+    leakage_power () {
+      value : 171.111;
+      when : "!LACK&REQ&!PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 184.823;
+      when : "!LACK&REQ&PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 195.509;
+      when : "!LACK&REQ&PCDONE&RN&!ACK";
+    }
+    leakage_power () {
+      value : 193.968;
+      when : "!LACK&REQ&PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 192.147;
+      when : "LACK&!REQ&!PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 178.895;
+      when : "LACK&!REQ&!PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 203.27;
+      when : "LACK&!REQ&PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 227.035;
+      when : "LACK&!REQ&PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 173.845;
+      when : "LACK&REQ&!PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 155.664;
+      when : "LACK&REQ&!PCDONE&RN&ACK";
+    }
+    leakage_power () {
+      value : 184.968;
+      when : "LACK&REQ&PCDONE&!RN&!ACK";
+    }
+    leakage_power () {
+      value : 158.105;
+      when : "LACK&REQ&PCDONE&RN&ACK";
+    }
+    statetable ("LACK REQ PCDONE RN", "IQ") {
+      table : "- - - L : - : L, \
+               H - - H : - : H, \
+               L H - H : - : N, \
+               L L L H : - : N, \
+               L L H H : - : L";
+    }
+    pin (LACK) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.0024069;
+      rise_capacitance : 0.0025603;
+      fall_capacitance : 0.0022535;
+    }
+    pin (REQ) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.0022508;
+      rise_capacitance : 0.00224799;
+      fall_capacitance : 0.00225361;
+      internal_power () {
+        rise_power (passive_energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ( \
+            "-0.00141475, -0.0015047, -0.00154449, -0.0015612, -0.00157484" \
+          );
+        }
+      }
+    }
+    pin (PCDONE) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00313949;
+      rise_capacitance : 0.00313922;
+      fall_capacitance : 0.00313975;
+      internal_power () {
+        fall_power (passive_energy_5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          values ( \
+            "0.00633952, 0.00629891, 0.00693929, 0.00804735, 0.0105246" \
+          );
+        }
+      }
+    }
+    pin (RN) {
+      direction : "input";
+      max_transition : 1.263;
+      capacitance : 0.00221564;
+      rise_capacitance : 0.00217909;
+      fall_capacitance : 0.00225219;
+      timing () {
+        related_pin : "LACK";
+        timing_type : recovery_rising;
+        rise_constraint (scalar) {
+          values ("0.392593");
+        }
+      }
+      timing () {
+        related_pin : "LACK";
+        timing_type : removal_rising;
+        rise_constraint (scalar) {
+          values ("0.0462963");
+        }
+      }
+    }
+    pin (ACK) {
+      direction : "output";
+      state_function : "IQ";
+      max_capacitance : 0.18;
+      timing () {
+        related_pin : "LACK";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "RN";
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0801773, 0.147422, 0.262057, 0.381042, 0.579237", \
+            "0.110996, 0.178049, 0.292932, 0.412017, 0.610248", \
+            "0.173185, 0.243324, 0.358397, 0.477517, 0.675808", \
+            "0.2215, 0.29797, 0.413115, 0.532215, 0.730407", \
+            "0.27701, 0.368206, 0.484608, 0.603433, 0.801456" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0261899, 0.113195, 0.277399, 0.449966, 0.737608", \
+            "0.0263726, 0.113193, 0.277543, 0.450047, 0.737658", \
+            "0.0339978, 0.114871, 0.278021, 0.450128, 0.737689", \
+            "0.044462, 0.119948, 0.279385, 0.450944, 0.738067", \
+            "0.0626823, 0.133864, 0.283849, 0.453012, 0.739316" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.12881, 0.197174, 0.293306, 0.389375, 0.548117", \
+            "0.152474, 0.220672, 0.31687, 0.412961, 0.571729", \
+            "0.222212, 0.291836, 0.388627, 0.484809, 0.643595", \
+            "0.28343, 0.354898, 0.452547, 0.549863, 0.708942", \
+            "0.365699, 0.443589, 0.541144, 0.637654, 0.797197" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0370245, 0.101401, 0.219048, 0.345452, 0.558016", \
+            "0.0370396, 0.101184, 0.219032, 0.345434, 0.558057", \
+            "0.0415378, 0.10385, 0.220075, 0.345916, 0.558198", \
+            "0.0511547, 0.107806, 0.223889, 0.349025, 0.560355", \
+            "0.0665182, 0.117067, 0.227111, 0.351463, 0.563605" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "REQ";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!LACK&PCDONE&RN";
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.150474, 0.21904, 0.315349, 0.411476, 0.570273", \
+            "0.171567, 0.240067, 0.336416, 0.432561, 0.591363", \
+            "0.220172, 0.290598, 0.387505, 0.483758, 0.642607", \
+            "0.263498, 0.338124, 0.436622, 0.533401, 0.692503", \
+            "0.320688, 0.403535, 0.50482, 0.602, 0.761322" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0369883, 0.10111, 0.219007, 0.345343, 0.558017", \
+            "0.0369962, 0.101029, 0.218979, 0.345429, 0.558056", \
+            "0.0402866, 0.103255, 0.219847, 0.345782, 0.558142", \
+            "0.0466622, 0.108393, 0.223052, 0.348086, 0.559552", \
+            "0.059088, 0.118289, 0.228819, 0.351636, 0.561986" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "PCDONE";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        when : "!LACK&!REQ&RN";
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.167954, 0.23655, 0.332916, 0.429072, 0.587892", \
+            "0.195891, 0.264467, 0.360858, 0.457008, 0.615822", \
+            "0.240205, 0.308793, 0.405199, 0.50137, 0.660173", \
+            "0.276898, 0.345446, 0.441888, 0.53806, 0.696901", \
+            "0.32826, 0.39688, 0.493388, 0.589599, 0.748449" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.036995, 0.101086, 0.218997, 0.345344, 0.558017", \
+            "0.0369423, 0.101226, 0.219, 0.345361, 0.557962", \
+            "0.0370571, 0.101291, 0.219012, 0.345471, 0.558041", \
+            "0.0370369, 0.101201, 0.219051, 0.345362, 0.558005", \
+            "0.037366, 0.101406, 0.219146, 0.345399, 0.558014" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "!LACK";
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0737772, 0.138611, 0.231499, 0.326357, 0.484209", \
+            "0.106077, 0.171498, 0.264594, 0.359495, 0.517345", \
+            "0.174366, 0.248058, 0.342018, 0.436821, 0.594587", \
+            "0.229024, 0.31496, 0.411343, 0.506378, 0.663958", \
+            "0.301364, 0.406135, 0.507939, 0.603206, 0.760641" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0296584, 0.0932445, 0.210136, 0.337152, 0.550284", \
+            "0.0302728, 0.093295, 0.210199, 0.337132, 0.550265", \
+            "0.0448815, 0.09935, 0.211889, 0.337512, 0.550272", \
+            "0.0613296, 0.11126, 0.217075, 0.340259, 0.5514", \
+            "0.08586, 0.132531, 0.227671, 0.345869, 0.554257" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RN";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        when : "LACK";
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0654362, 0.131312, 0.245671, 0.364608, 0.562778", \
+            "0.0946609, 0.160687, 0.275384, 0.394395, 0.592597", \
+            "0.148872, 0.216648, 0.331668, 0.450637, 0.648827", \
+            "0.189958, 0.261591, 0.375923, 0.495158, 0.693392", \
+            "0.23981, 0.321681, 0.435363, 0.554008, 0.752084" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0255351, 0.113178, 0.277611, 0.450061, 0.737668", \
+            "0.0263414, 0.113246, 0.277644, 0.450067, 0.737688", \
+            "0.0355545, 0.114937, 0.278484, 0.450369, 0.73769", \
+            "0.0468788, 0.118701, 0.279545, 0.451597, 0.738611", \
+            "0.0647791, 0.12818, 0.282372, 0.453186, 0.740024" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0655401, 0.119704, 0.21093, 0.305677, 0.463497", \
+            "0.0978953, 0.152317, 0.243715, 0.338504, 0.496344", \
+            "0.161675, 0.220149, 0.311841, 0.406425, 0.564138", \
+            "0.212597, 0.276622, 0.368391, 0.463148, 0.620778", \
+            "0.281483, 0.356105, 0.448988, 0.543372, 0.700796" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0221141, 0.0863119, 0.208201, 0.336462, 0.550055", \
+            "0.0227623, 0.0864299, 0.208214, 0.33643, 0.550038", \
+            "0.0332536, 0.0902141, 0.2093, 0.336926, 0.5501", \
+            "0.0445245, 0.0963073, 0.211983, 0.338648, 0.551201", \
+            "0.0616484, 0.108988, 0.217363, 0.341926, 0.55371" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "LACK";
+        when : "RN";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.00727018, 0.00776359, 0.00787888, 0.0078869, 0.00788466", \
+            "0.00701154, 0.00744149, 0.00763202, 0.00766368, 0.00767104", \
+            "0.00692394, 0.00720527, 0.00743864, 0.00752082, 0.00757138", \
+            "0.00630588, 0.00747879, 0.00769152, 0.00777274, 0.0078461", \
+            "0.00745091, 0.00860303, 0.00881096, 0.00889577, 0.00896074" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0129421, 0.013333, 0.0134251, 0.0134445, 0.0134516", \
+            "0.0127728, 0.0131212, 0.0132394, 0.0132673, 0.0132795", \
+            "0.0130495, 0.0132781, 0.0134549, 0.0135181, 0.0135556", \
+            "0.0138493, 0.0139375, 0.0141134, 0.0141934, 0.0142491", \
+            "0.0157695, 0.0156312, 0.0157692, 0.0158551, 0.0159266" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "REQ";
+        when : "!LACK&PCDONE&RN";
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0153863, 0.0158593, 0.0160221, 0.0160637, 0.0160856", \
+            "0.0151331, 0.0155853, 0.0157614, 0.015808, 0.015832", \
+            "0.0150208, 0.0153695, 0.0155815, 0.0156535, 0.0156967", \
+            "0.0153214, 0.0155367, 0.0157507, 0.0158388, 0.0159013", \
+            "0.0166425, 0.0166314, 0.0167834, 0.0168767, 0.0169549" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "PCDONE";
+        when : "!LACK&!REQ&RN";
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.0137985, 0.0142827, 0.0144667, 0.0145185, 0.0145483", \
+            "0.0135514, 0.0140358, 0.0142224, 0.0142746, 0.014304", \
+            "0.0140087, 0.0144817, 0.0146743, 0.0147292, 0.0147602", \
+            "0.0150201, 0.015477, 0.0156753, 0.0157342, 0.0157681", \
+            "0.0174048, 0.0178315, 0.0180398, 0.0181064, 0.0181465" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RN";
+        when : "!LACK";
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.012188, 0.0125023, 0.0125067, 0.0125036, 0.0124996", \
+            "0.0118607, 0.0122372, 0.0123088, 0.0123191, 0.0123209", \
+            "0.012054, 0.0123144, 0.0124628, 0.0125088, 0.0125334", \
+            "0.0128548, 0.0129022, 0.0130471, 0.0131091, 0.0131499", \
+            "0.0148485, 0.0145261, 0.0145654, 0.0146152, 0.014662" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RN";
+        when : "LACK";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.00617424, 0.00657193, 0.00654699, 0.00654013, 0.00653293", \
+            "0.00589783, 0.00628619, 0.00635257, 0.00637345, 0.00637945", \
+            "0.00615371, 0.00644321, 0.00661901, 0.00667817, 0.00671298", \
+            "0.00691275, 0.0070754, 0.00720954, 0.00728154, 0.00738969", \
+            "0.00885823, 0.00869279, 0.00884651, 0.00892896, 0.00899856" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 0.6408, 1.263");
+          index_2 ("0.001, 0.0234, 0.0648, 0.108, 0.18");
+          values ( \
+            "0.00966201, 0.00997111, 0.00998202, 0.0099815, 0.00997935", \
+            "0.00935287, 0.00971763, 0.00979191, 0.00980604, 0.00981139", \
+            "0.00979938, 0.00996765, 0.0101154, 0.0101605, 0.0101768", \
+            "0.0104683, 0.0106415, 0.0108043, 0.0108682, 0.0109101", \
+            "0.012374, 0.0123435, 0.0124844, 0.0125589, 0.0126176" \
           );
         }
       }

@@ -64,7 +64,7 @@ class Netlist:
 
     def drivers(self):
         """Every net with the pins that drive it; a net with two drivers or none is an error."""
-        found = {name: [] for name, direction in self.ports.items() if direction == "input"}
+        found = {name: [] for name in self.ports}
         found.update({name: [] for name in self.wires})
         for name, (cell, pins) in self.instances.items():
             for pin, net in pins.items():
@@ -116,13 +116,16 @@ def read_library(library_path=LIBRARY, lef_folder=ROOT / "lef", kit_root=None):
 def add3_wrapper(netlist, index):
     prefix = f"add3_{index}"
     req = netlist.wire(f"{prefix}_req")
-    ack = netlist.port(f"{prefix}_ack", "input")
+    ack = netlist.port(f"{prefix}_ack", "output")
     pc = netlist.port(f"{prefix}_pc", "output")
     ck = netlist.port(f"{prefix}_ck", "output")
+    lack = netlist.port(f"{prefix}_lack", "input")
+    pcdone = netlist.port(f"{prefix}_pcdone", "input")
 
     netlist.place(f"{prefix}_req_buffer", REQ_DRIVER, A="req", X=req)
     netlist.place(f"{prefix}_sbd_pc", "sbd_pc_1", REQ=req, ACK=ack, RN="rn", PC=pc)
     netlist.place(f"{prefix}_mdelay", ADD3_MDELAY, A=req, Z=ck)
+    netlist.place(f"{prefix}_sbd_ack", "sbd_ack_1", LACK=lack, REQ=req, PCDONE=pcdone, RN="rn", ACK=ack)
 
 
 def adder(macros):

@@ -5,6 +5,7 @@ from bisect import bisect_right
 from pathlib import Path
 
 from sbd.liberty import Library, LibertyError, attribute, direction, number, text
+from sbd.liberty import numbers as liberty_numbers
 
 ROOT = Path(__file__).resolve().parent.parent
 START = ".. datasheet tables start"
@@ -86,6 +87,34 @@ def arcs(library, name):
                     if slews else None,
                 })
     return result
+
+
+CHECKS = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width")
+PULSE_LEVELS = {"rise": "high", "fall": "low"}
+
+
+def constraints(library, name):
+    """Scalar timing checks of a cell, {(pin, related pin, check, edge): ns}, in the Liberty's order."""
+    found = {}
+    for pin in library.cell(name).get_groups("pin"):
+        target = text(pin.args[0])
+        where = f"{library.path}: cell {name}, pin {target}"
+        for timing in pin.get_groups("timing"):
+            kind = attribute(timing, "timing_type", where)
+            if kind is None or text(kind) not in CHECKS:
+                continue
+            related = attribute(timing, "related_pin", where)
+            if related is None:
+                raise DatasheetError(f"{where}: {text(kind)} has no related_pin")
+            for edge in ("rise", "fall"):
+                for group in timing.get_groups(f"{edge}_constraint"):
+                    values = attribute(group, "values", where)
+                    what = f"{where}: {text(kind)} {edge}_constraint"
+                    numbers = liberty_numbers(values[0], what) if isinstance(values, list) and values else []
+                    if len(values) != 1 or len(numbers) != 1:
+                        raise DatasheetError(f"{what} is not one value")
+                    found[(target, text(related), text(kind), edge)] = numbers[0]
+    return found
 
 
 def pin_caps(library, name):
@@ -200,6 +229,21 @@ def tables(cell_name, libraries, kit_names, kit_libraries):
         lines += [f"     - {worst[c][key]['delay'] * 1000:.1f}" for c in corners]
         lines += [f"     - {scaled(worst[c][key]['slew'], 1000, '.1f')}" for c in corners]
     lines.append("")
+
+    # TIMING CHECKS
+    checks = {corner: constraints(libraries[corner], cell_name) for corner in corners}
+    keys = same_keys(checks, f"{cell_name}: timing checks")
+    if keys:
+        lines += table_head("Timing checks, scalar, with 50 ps edges on both pins",
+                            ["Check", *[f"{c} (ps)" for c in corners]])
+        for pin, related, kind, edge in keys:
+            if kind == "min_pulse_width":
+                label = f"{pin} {PULSE_LEVELS[edge]} pulse width"
+            else:
+                label = f"{pin} {'rise' if edge == 'rise' else 'fall'} {kind.replace('_rising', '')} to {related} rise"
+            lines.append(f"   * - {label}")
+            lines += [f"     - {checks[c][(pin, related, kind, edge)] * 1000:.1f}" for c in corners]
+        lines.append("")
 
     # AREA AND LEAKAGE
     lines += table_head("Area and leakage", ["Cell", "Area (um2)", *[f"Worst leakage {c} (pW)" for c in corners]])

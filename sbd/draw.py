@@ -183,9 +183,14 @@ class Row:
         """A break in both diffusions."""
         self.columns.append(Column("gap"))
 
-    def space(self):
-        """A place where place() may widen the row to bring a later column onto the track grid."""
-        self.columns.append(Column("space"))
+    def space(self, width=0.0):
+        """A place where place() may widen the row to bring a later column onto the track grid.
+
+        width widens the row there in any case, to make room for a wire between two columns.
+        """
+        if width < 0:
+            raise ValueError(f"a space of {width} um")
+        self.columns.append(Column("space", widths=(width, 0.0)))
 
     def _step(self, previous, column, broken):
         if broken:
@@ -216,7 +221,7 @@ class Row:
                     if column.kind == "gap":
                         broken = True
                     flexible = column
-                    x += extra.get(column, 0.0)
+                    x += extra.get(column, 0.0) + column.widths[0]
                     continue
                 if previous is not None:
                     x += self._step(previous, column, broken)
@@ -394,6 +399,14 @@ class Row:
         half = self.pin_width / 2
         left, right = column.x - half + min(grow, 0.0), column.x + half + max(grow, 0.0)
         self.cell.pin(net, left, column.nmos_strap[0], right, column.pmos_strap[1])
+
+    def pin_block(self, net, x, low, high):
+        """A Metal1 pin at x with via landings at the track heights low and high, their pads along the row.
+
+        It is shorter than a pin_bar over the same tracks, so it stays clear of wires just above and below.
+        """
+        half = self.pin_width / 2
+        self.cell.pin(net, x - self.pin_end, low - half, x + self.pin_end, high + half)
 
     def pin_bus(self, net, y, first, last):
         """A horizontal Metal1 pin along height y, one via landing high."""

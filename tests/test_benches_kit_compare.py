@@ -1,8 +1,12 @@
+import itertools
 from pathlib import Path
 
 import pytest
 
 from benches import kit_compare as compare
+from sbd.characterise import cell
+from sbd.characterise.logic import Expression
+from sbd.liberty import Library, attribute, text
 
 CASES = Path(__file__).parent / "cases" / "kit_compare"
 GATE = compare.Study(
@@ -230,6 +234,25 @@ def test_section_states_the_preset():
     assert "EN is held at 0 until 200 ps" in text
 
 
+# TABLE
+
+def test_table_lines_up_a_long_arc_name(tmp_path, monkeypatch):
+    (tmp_path / "lef").mkdir()
+    (tmp_path / "lef" / "case_inv_1.lef").write_text(case("sites.lef"))
+    monkeypatch.setattr(compare, "ROOT", tmp_path)
+    study = compare.Study("case_inv_1", ("Z",), (("case_o21ai_1", {}),), (
+        compare.Arc("A", "Z", "rise", {"A": 0}),
+        compare.Arc("ENABLE_LONG", "Z", "fall", {"ENABLE_LONG": 1}),
+    ))
+    figure = {"ours": {"delay": 1.0, "transition": 1.0, "energy": 1.0},
+              "kit": {"delay": 2.0, "transition": 2.0, "energy": 2.0}}
+    results = {("case_inv_1", arc.name, "tt"): figure for arc in study.arcs}
+    lines = compare.table([study], results, ["tt"], case("sites.lef"))
+    rows = [line for line in lines if line.startswith("case_inv_1 ")]
+    assert len(rows) == 2
+    assert {line.index(" tt ") + 1 for line in rows} == {lines[2].index("corner")}
+
+
 # COMMAND LINE
 
 def test_datasheets_need_every_corner():
@@ -245,7 +268,103 @@ def test_main_fails_on_missing_cdl(tmp_path, monkeypatch, capsys):
 def test_composite_sites_from_kit_lef():
     lef = compare.read(compare.kit_root() / compare.KIT_LEF)
     totals = {study.cell: sum(width for _, width in compare.composite_sites(study, lef)) for study in compare.STUDIES}
-    assert totals == {"sbd_pc_1": 16, "sbd_mdelay4_1": 28}
+    assert totals == {"sbd_pc_1": 16, "sbd_mdelay4_1": 28, "sbd_ack_1": 15}
+
+
+# STUDIES AGAINST THE CELL DESCRIPTIONS
+KIT_TYPICAL = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def description(name):
+    return cell.load(ROOT / "cells" / name / "liberty.toml")
+
+
+def edge_of(described, arc):
+    """Output level before and after the arc's input edge, from the state that the preset levels set."""
+    def levels(values):
+        return tuple(values[pin] for pin in described.inputs)
+
+    def output(inputs, nodes):
+        return described.outputs_of(cell.State(inputs, nodes))[arc.output]
+
+    preset = levels(arc.levels | arc.preset)
+    held = {described.settle(preset, nodes) for nodes in itertools.product((0, 1), repeat=len(described.nodes))}
+    assert len(held) == 1, f"{arc.name}: the preset leaves the state open"
+    start = levels(arc.levels)
+    nodes = described.settle(start, held.pop())
+    moved = levels(arc.levels | {arc.source: 1 - arc.levels[arc.source]})
+    return output(start, nodes), output(moved, described.settle(moved, nodes))
+
+
+@pytest.mark.parametrize("study", compare.STUDIES, ids=lambda study: study.cell)
+def test_every_study_arc_is_an_edge_of_its_cell(study):
+    described = description(study.cell)
+    for arc in study.arcs:
+        expected = (0, 1) if arc.edge == "rise" else (1, 0)
+        assert edge_of(described, arc) == expected, arc.name
+
+
+def test_an_arc_whose_side_inputs_hold_the_output_is_no_edge():
+    held = compare.Arc("REQ", "ACK", "fall", {"LACK": 0, "REQ": 1, "PCDONE": 0, "RN": 1}, {"LACK": 1})
+    assert edge_of(description("sbd_ack_1"), held) == (1, 1)
+
+
+def test_an_arc_without_a_preset_that_sets_the_state_fails():
+    open_start = compare.Arc("REQ", "ACK", "fall", {"LACK": 0, "REQ": 1, "PCDONE": 1, "RN": 1})
+    with pytest.raises(AssertionError, match="leaves the state open"):
+        edge_of(description("sbd_ack_1"), open_start)
+
+
+@pytest.fixture(scope="module")
+def kit_functions():
+    """Output pin and Liberty function of each kit cell of the SBD_ACK composite."""
+    library = Library(compare.kit_root() / KIT_TYPICAL)
+    study = next(study for study in compare.STUDIES if study.cell == "sbd_ack_1")
+    functions = {}
+    for name, _ in study.composite:
+        for pin in library.cell(name).get_groups("pin"):
+            function = attribute(pin, "function", name)
+            if function is not None:
+                functions[name] = (text(pin.args[0]), Expression(text(function)))
+    return functions
+
+
+def settle_composite(study, functions, inputs, output):
+    """Levels of the study's outputs once its kit cells agree, starting from the given output levels."""
+    nets = dict(inputs) | dict(output)
+    for _ in range(2 * len(study.composite) + 1):
+        before = dict(nets)
+        for name, connections in study.composite:
+            pin, function = functions[name]
+            values = {port: nets[net] for port, net in connections.items() if port != pin}
+            nets[connections[pin]] = function.value(values)
+        if nets == before:
+            return {port: nets[port] for port in study.outputs}
+    raise AssertionError(f"{study.cell} composite does not settle for {inputs}")
+
+
+def test_ack_composite_has_the_function_of_the_cell(kit_functions):
+    study = next(study for study in compare.STUDIES if study.cell == "sbd_ack_1")
+    described = description("sbd_ack_1")
+    checked = 0
+    for vector in itertools.product((0, 1), repeat=len(described.inputs)):
+        for state in ((0,), (1,)):
+            expected = described.settle(vector, state)[0]
+            got = settle_composite(study, kit_functions, zip(described.inputs, vector), {"ACK": state[0]})
+            assert got == {"ACK": expected}, (vector, state)
+            checked += 1
+    assert checked == 32
+
+
+def test_a_miswired_composite_differs_from_the_cell(kit_functions):
+    study = next(study for study in compare.STUDIES if study.cell == "sbd_ack_1")
+    swapped = compare.Study(study.cell, study.outputs, (
+        ("sg13g2_nand2b_1", {"A_N": "PCDONE", "B": "REQ", "Y": "G"}),) + study.composite[1:], study.arcs)
+    # REQ low with PCDONE high releases ACK in the cell, while the swapped gate keeps it.
+    inputs = {"LACK": 0, "REQ": 0, "PCDONE": 1, "RN": 1}
+    assert settle_composite(study, kit_functions, inputs, {"ACK": 1}) == {"ACK": 0}
+    assert settle_composite(swapped, kit_functions, inputs, {"ACK": 1}) == {"ACK": 1}
 
 
 # NGSPICE

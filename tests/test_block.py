@@ -33,7 +33,24 @@ def test_every_req_net_has_one_kit_driver_and_reaches_sbd_pc_and_mdelay(macros):
         assert netlist.instances[f"add3_{index}_req_buffer"][0] == block.REQ_DRIVER
         loads = {(name, pin) for name, (_, pins) in netlist.instances.items()
                  for pin, found in pins.items() if found == net and pin != "X"}
-        assert loads == {(f"add3_{index}_sbd_pc", "REQ"), (f"add3_{index}_mdelay", "A")}
+        assert loads == {(f"add3_{index}_sbd_pc", "REQ"), (f"add3_{index}_mdelay", "A"),
+                         (f"add3_{index}_sbd_ack", "REQ")}
+
+
+def loads_of(netlist, net, driver):
+    return {(name, pin) for name, (_, pins) in netlist.instances.items()
+            for pin, found in pins.items() if found == net and (name, pin) != driver}
+
+
+def test_sbd_ack_closes_the_wrapper_handshake(macros):
+    netlist = netlist_of(macros)
+    drivers = netlist.drivers()
+    for index in range(block.WRAPPERS):
+        net = f"add3_{index}_ack"
+        assert netlist.ports[net] == "output"
+        assert drivers[net] == [f"add3_{index}_sbd_ack/ACK"]
+        assert loads_of(netlist, net, (f"add3_{index}_sbd_ack", "ACK")) == {(f"add3_{index}_sbd_pc", "ACK")}
+        assert netlist.ports[f"add3_{index}_pcdone"] == "input"
 
 
 def test_verilog_declares_every_port_and_instance(macros):
@@ -49,8 +66,7 @@ def test_cell_missing_from_library_fails_with_its_name(tmp_path):
     entries = LIBRARY.read_text().replace("[sbd_mdelay4_1]", "[sbd_mdelay9_1]")
     (tmp_path / "library.toml").write_text(entries)
     lef_folder = tmp_path / "lef"
-    lef_folder.mkdir()
-    shutil.copy(ROOT / "lef" / "sbd_pc_1.lef", lef_folder)
+    shutil.copytree(ROOT / "lef", lef_folder)
     shutil.copy(ROOT / "lef" / "sbd_mdelay4_1.lef", lef_folder / "sbd_mdelay9_1.lef")
     (lef_folder / "sbd_mdelay9_1.lef").write_text(
         (lef_folder / "sbd_mdelay9_1.lef").read_text().replace("sbd_mdelay4_1", "sbd_mdelay9_1"))
@@ -118,6 +134,13 @@ def test_undriven_wire_fails(empty):
     empty.wire("w")
     empty.place("u1", "sg13g2_buf_4", A="w", X="y")
     with pytest.raises(block.BlockError, match="net w has 0 drivers"):
+        empty.verilog()
+
+
+def test_undriven_output_port_fails(empty):
+    empty.port("z", "output")
+    empty.place("u1", "sg13g2_buf_4", A="a", X="y")
+    with pytest.raises(block.BlockError, match="net z has 0 drivers"):
         empty.verilog()
 
 

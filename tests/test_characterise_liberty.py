@@ -13,8 +13,8 @@ CASES = ROOT / "tests" / "cases" / "characterise"
 CORNER = Corner("ss", "ss", 1.08, 125, "build/lib/sg13g2_sbd_ss_1p08V_125C.lib")
 
 
-def grid(base, slews):
-    return [[base + slew + 2 * load for load in LOADS] for slew in slews]
+def grid(base, slews, loads=LOADS):
+    return [[base + slew + 2 * load for load in loads] for slew in slews]
 
 
 def made_up(description, area):
@@ -25,9 +25,12 @@ def made_up(description, area):
         tables.capacitance[pin] = {"rise": 0.002, "fall": 0.0022}
         tables.passive[pin] = {edge: [0.001] * len(description.slews) for edge in description.passive_edges(pin)}
     for arc in description.arcs:
-        tables.arcs.append((arc, {edge: {key: grid(base, description.slews) for key, base in
+        tables.arcs.append((arc, {edge: {key: grid(base, description.slews, description.loads) for key, base in
                                          (("delay", 0.1), ("transition", 0.02), ("energy", 0.003))}
                                   for edge in arc.edges}))
+    for position, constraint in enumerate(description.constraints):
+        tables.constraints.append((constraint, {edge: 0.01 * (position + 1) + (0.001 if edge == "fall" else 0)
+                                                for edge in constraint.edges}))
     return tables
 
 
@@ -139,3 +142,64 @@ def test_dont_use_that_is_not_a_flag_fails(tmp_path):
     garbled.write_text('dont_use = "yes"\n' + (CASES / "case_inv_1.toml").read_text())
     with pytest.raises(cell.CellError, match="'dont_use' must be true or false"):
         cell.load(garbled, "case_inv_4")
+
+
+# FLIP-FLOP
+@pytest.fixture
+def flipflop(tmp_path):
+    tables = made_up(cell.load(CASES / "case_latch_1.toml", "case_latch_1"), 20.3)
+    hold = tables.constraints[1]
+    tables.constraints[1] = (hold[0], {"rise": 0.02, "fall": -0.0421296})
+    return write(tmp_path / "latch.lib", CORNER, [tables])
+
+
+def test_flipflop_has_its_ff_group_clock_edge_and_constraints(flipflop):
+    parsed = parse_liberty(flipflop.read_text())
+    found = parsed.get_groups("cell")[0]
+    ff = found.get_groups("ff")[0]
+    assert ff.args == ["IQ", "IQN"]
+    assert ff["clocked_on"].value == "CK" and ff["next_state"].value == "D"
+    pins = {pin.args[0]: pin for pin in found.get_groups("pin")}
+    assert pins["CK"]["clock"] == "true"
+    assert float(pins["CK"]["max_transition"]) == 0.5
+    clock = pins["Q"].get_groups("timing")[0]
+    assert clock["timing_type"] == "rising_edge" and clock["timing_sense"] == "non_unate"
+    assert indices(clock.get_groups("cell_rise")[0]) == [pytest.approx((0.0186, 0.0966, 0.213, 0.3294, 0.5)),
+                                                         pytest.approx((0.001, 0.0234, 0.0648, 0.108))]
+    assert float(pins["Q"]["max_capacitance"]) == 0.108
+    checks = {timing["timing_type"]: timing for timing in pins["D"].get_groups("timing")}
+    assert set(checks) == {"setup_rising", "hold_rising"}
+    assert all(timing["related_pin"].value == "CK" for timing in checks.values())
+    setup = checks["setup_rising"]
+    assert setup.get_groups("rise_constraint")[0].args == ["scalar"]
+    assert float(setup.get_groups("rise_constraint")[0].get_array("values")[0][0]) == pytest.approx(0.01)
+    assert float(setup.get_groups("fall_constraint")[0].get_array("values")[0][0]) == pytest.approx(0.011)
+    hold = checks["hold_rising"].get_groups("fall_constraint")[0]
+    assert float(hold.get_array("values")[0][0]) == pytest.approx(-0.0421296)
+
+
+def test_opensta_reads_the_flipflop_with_no_warning(flipflop, tmp_path):
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {flipflop}\nreport_lib_cell sg13g2_sbd_ss_1p08V_125C/case_latch_1\n")
+    result = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    for line in ("CK -> D", "setup", "hold", "CK -> Q", "Reg Clk to Q", "CK -> LACK", "D -> LACK"):
+        assert line in output, output
+
+
+def test_yosys_reads_the_flipflop_with_no_warning(flipflop):
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {flipflop}"], capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    assert result.returncode == 0, output
+    assert "warning" not in output.lower() and "error" not in output.lower(), output
+    assert "Imported 1 cell types from liberty file." in output
+
+
+def test_yosys_warning_would_be_seen(flipflop, tmp_path):
+    broken = tmp_path / "broken.lib"
+    broken.write_text(flipflop.read_text().replace('next_state : "D";', 'next_state : "D &";'))
+    result = subprocess.run(["yosys", "-p", f"read_liberty -lib {broken}"], capture_output=True, text=True)
+    output = (result.stdout + result.stderr).lower()
+    assert result.returncode != 0 or "warning" in output or "error" in output

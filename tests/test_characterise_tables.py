@@ -5,7 +5,9 @@ import pytest
 
 from sbd.characterise import cell
 from sbd.characterise.cell import CellError
-from sbd.characterise.characterise import assemble, check_limits, greatest, internal, plan, slowest
+from sbd.characterise import characterise as characterise_module
+from sbd.characterise.characterise import assemble, check_limits, greatest, internal, plan, searches, slowest
+from sbd.characterise.constraint import ClockDeck, ConstraintDeck
 from sbd.characterise.config import Config
 from sbd.characterise.deck import LOADS, SLEWS, ArcDeck, Corner, LeakageDeck, MeasurementError, PinDeck, ramp, settle
 from sbd.characterise.run import Outcome
@@ -166,3 +168,104 @@ def test_stand_in_configuration_plans_sbd_mdelay4_1_at_its_own_index():
     slews = sorted({deck.slew for deck in decks if isinstance(deck, ArcDeck)})
     assert slews == [0.0186, 0.0381, 0.0576, 0.0771, 0.0966]
     assert description.max_transition == slews[-1]
+
+
+# FLIP-FLOP
+def latch_outcomes():
+    description = cell.load(CASES / "case_latch_1.toml", "case_latch_1")
+    corner = Corner("tt", "tt", 1.2, 25, "x.lib")
+    decks = plan(description, corner, CASES / "case_latch_1.spice")
+    return description, corner, decks
+
+
+def stand_in(deck):
+    """Results of any deck of the plan; a constraint works from 40 ps up."""
+    if isinstance(deck, ConstraintDeck):
+        return {(trial.state, trial.offset): (trial.offset >= 0.04, "" if trial.offset >= 0.04 else "late")
+                for trial in deck.trials if trial.offset != deck.reference}
+    if isinstance(deck, ClockDeck):
+        return []
+    if isinstance(deck, ArcDeck):
+        return {"delay": [0.1 + deck.slew] * len(deck.cell.loads), "transition": [0.05] * len(deck.cell.loads),
+                "supply": [0.004] * len(deck.cell.loads), "window": 5.0, "after": deck.side.after}
+    return made_up(deck)
+
+
+def test_latch_plan_has_the_clock_check_and_its_own_grid():
+    description, corner, decks = latch_outcomes()
+    clocks = [deck for deck in decks if isinstance(deck, ClockDeck)]
+    assert len(clocks) == 1 and clocks[0].folder == "tt/case_latch_1/clock_CK_top_slew"
+    arcs = [deck for deck in decks if isinstance(deck, ArcDeck)]
+    assert len(arcs) == 12 * 5
+    assert all(len(deck.instances) == 4 for deck in arcs)
+    assert len(searches(description, corner, CASES / "case_latch_1.spice")) == 4
+
+
+def test_latch_tables_take_the_constraint_values():
+    description, corner, decks = latch_outcomes()
+    found = [Outcome(deck, stand_in(deck), 1.0, 1.0) for deck in decks]
+    values = {(constraint, edge): 0.01 for constraint in description.constraints for edge in constraint.edges}
+    tables = assemble(description, 20.3, found, corner, values)
+    assert [(constraint.type, value) for constraint, value in tables.constraints] == [
+        ("setup_rising", {"rise": 0.01, "fall": 0.01}), ("hold_rising", {"rise": 0.01, "fall": 0.01})]
+    arc, edges = tables.arcs[0]
+    assert arc.type == "rising_edge" and len(edges["rise"]["delay"][0]) == 4
+
+
+def test_latch_without_a_constraint_value_or_clock_check_fails():
+    description, corner, decks = latch_outcomes()
+    found = [Outcome(deck, stand_in(deck), 1.0, 1.0) for deck in decks]
+    values = {(constraint, edge): 0.01 for constraint in description.constraints for edge in constraint.edges}
+    del values[(description.constraints[1], "fall")]
+    with pytest.raises(MeasurementError, match="cell case_latch_1, hold_rising D->CK fall, corner tt: no value"):
+        assemble(description, 20.3, found, corner, values)
+    values[(description.constraints[1], "fall")] = 0.01
+    without = [outcome for outcome in found if not isinstance(outcome.deck, ClockDeck)]
+    with pytest.raises(MeasurementError, match="CK rising at its max_transition, corner tt: no measurement"):
+        assemble(description, 20.3, without, corner, values)
+
+
+def test_characterise_runs_the_searches_round_by_round(tmp_path, monkeypatch):
+    for name, source in (("cells/case_latch_1/liberty.toml", CASES / "case_latch_1.toml"),
+                         ("lef/case_latch_1.lef", CASES / "case_inv_1.lef")):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(source.read_text().replace("case_inv_1", "case_latch_1"))
+    (tmp_path / "signoff.toml").write_text(
+        f'[library]\ncells = ["case_latch_1"]\nextracted = "{CASES / "case_latch_1.spice"}"\n'
+        f'[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nlib = ["build/lib/latch_tt.lib"]\n')
+    rounds = []
+
+    def run_all(decks, work, jobs, finished=None):
+        rounds.append(sum(isinstance(deck, ConstraintDeck) for deck in decks))
+        return [Outcome(deck, stand_in(deck), 1.0, 0.5) for deck in decks]
+
+    monkeypatch.setattr(characterise_module, "run_all", run_all)
+    config = Config(Path("signoff.toml"), root=tmp_path)
+    statistics, written, _ = characterise_module.characterise(config, "build/lib", "build/work", ["case_latch_1"],
+                                                              config.corners, 2, root=tmp_path)
+    assert rounds[0] == 4 and all(count == 4 for count in rounds) and 2 <= len(rounds) <= 6
+    count, wall, cpu, kinds = statistics["tt"]
+    assert kinds["constraints"] == [4 * len(rounds), 4.0 * len(rounds), 2.0 * len(rounds)]
+    assert kinds["clock check"][0] == 1 and count == sum(kind[0] for kind in kinds.values())
+    text = written[0].read_text()
+    values = [float(line.split('"')[1]) for line in text.splitlines() if line.strip().startswith("values (\"")
+              and "," not in line]
+    assert len(values) == 4 and all(0.04 <= value <= 0.04 * 1.01 + 1e-9 for value in values)
+
+
+def test_non_unate_arc_from_either_input_level_gets_folders_of_its_own(tmp_path):
+    xor = {
+        "max_transition": 1.263, "max_capacitance": 0.18,
+        "pin": {"A": {"direction": "input"}, "B": {"direction": "input"},
+                "Y": {"direction": "output", "function": "A ^ B"}},
+        "arc": [{"from": "A", "to": "Y", "sense": "non_unate", "edges": ["rise", "fall"]}],
+    }
+    description = cell.Cell("case_xor_1", xor, "case")
+    netlist = tmp_path / "case_xor_1.spice"
+    netlist.write_text(".subckt case_xor_1 A B Y VDD VSS\n.ends\n")
+    decks = [deck for deck in plan(description, Corner("tt", "tt", 1.2, 25, "x.lib"), netlist)
+             if isinstance(deck, ArcDeck)]
+    folders = [deck.folder for deck in decks if deck.slew == SLEWS[0]]
+    assert sorted(folders) == ["tt/case_xor_1/A_Y_fall_A0B1_slew0", "tt/case_xor_1/A_Y_fall_A1B0_slew0",
+                               "tt/case_xor_1/A_Y_rise_A0B0_slew0", "tt/case_xor_1/A_Y_rise_A1B1_slew0"]
+    assert {deck.side.input_edge for deck in decks if deck.edge == "rise"} == {"rise", "fall"}

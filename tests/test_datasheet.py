@@ -186,3 +186,25 @@ def test_command_reports_a_garbled_limit(tmp_path, capsys, monkeypatch):
     arguments[3] = f"ss={CASES / 'limits_garbled.lib'}"
     assert datasheet.main(arguments) == 1
     assert "max_transition is 0.09x6, not a number" in capsys.readouterr().err
+
+
+# TIMING CHECKS
+CHECK_CASES = Path(__file__).parent / "cases" / "liberty"
+
+
+def test_timing_checks_are_read_per_pin_edge_and_kind():
+    library = datasheet.Library(CHECK_CASES / "latch.lib")
+    assert datasheet.constraints(library, "sbd_latch_1") == {
+        ("D", "CK", "setup_rising", "rise"): 0.042,
+        ("D", "CK", "setup_rising", "fall"): 0.071,
+        ("D", "CK", "hold_rising", "rise"): 0.013,
+        ("D", "CK", "hold_rising", "fall"): 0.009,
+    }
+
+
+@pytest.mark.parametrize("name, message", [("latch_two_values.lib", "is not one value"),
+                                           ("latch_garbled.lib", "not a list of numbers")])
+def test_timing_check_that_is_not_one_number_fails(name, message):
+    library = datasheet.Library(CHECK_CASES / name)
+    with pytest.raises(LibertyError, match=message):
+        datasheet.constraints(library, "sbd_latch_1")

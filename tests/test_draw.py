@@ -151,6 +151,47 @@ def test_alignment_is_taken_up_at_the_gap_not_inside_a_diffusion():
     assert fourth.x / row.rules.track_pitch_x == pytest.approx(round(fourth.x / row.rules.track_pitch_x))
 
 
+# SPACES
+def spaced(width):
+    row = new_row()
+    first = row.diff("A", "A")
+    row.gate("G", 0.4, 0.6)
+    row.space(width)
+    last = row.diff("B", "B")
+    row.place()
+    return last.x - first.x
+
+
+def test_a_space_with_a_width_moves_the_columns_after_it_by_that_width():
+    assert spaced(0.17) - spaced(0.0) == pytest.approx(0.17)
+    assert spaced(0.0) == pytest.approx(2 * new_row().contact_step)
+
+
+def test_a_negative_space_fails():
+    with pytest.raises(ValueError, match="a space of -0.01 um"):
+        new_row().space(-0.01)
+
+
+# PINS
+def test_a_pin_block_gives_two_landings_and_ends_half_a_pin_width_past_them(tmp_path):
+    import klayout.db as db
+    from pathlib import Path
+    from sbd import lef
+    cell = Cell("probe", rule_table.load())
+    cell.frame(4)
+    row = Row(cell)
+    row.pin_block("A", 0.48, row.track(3), row.track(4))
+    row.pin_block("Y", 1.44, row.track(2), row.track(4))
+    pins = db.Region(cell.top.shapes(cell.layer["Metal1.pin"]))
+    first = [polygon.bbox() for polygon in pins.each() if polygon.bbox().center().x == 480][0]
+    assert first.height() == round((row.track(4) - row.track(3) + row.pin_width) * 1000)
+    assert first.width() == round(2 * row.pin_end * 1000)
+    path = tmp_path / "probe.gds"
+    cell.write(path)
+    text = lef.abstract(path, Path(__file__).parent / "cases" / "lef" / "probe.cdl")
+    assert lef.landings(text, rule_table.load())["probe"] == {"A": 2, "Y": 3}
+
+
 # POLY CONTACTS
 def test_a_poly_contact_one_step_past_its_reach_fails():
     row = new_row()

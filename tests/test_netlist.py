@@ -41,8 +41,8 @@ def test_missing_instance_is_named(generated, capsys):
     assert differences(routed, generated) == ["instance add3_2_mdelay (sbd_mdelay4_1) added in routed"]
     assert netlist.main(["--generated", str(generated), "--routed", str(routed)]) == 1
     output = capsys.readouterr().out
-    assert "generated: 14 ports, 12 instances, 18 nets" in output
-    assert "routed: 14 ports, 11 instances, 18 nets" in output
+    assert "generated: 22 ports, 16 instances, 26 nets" in output
+    assert "routed: 22 ports, 15 instances, 26 nets" in output
     assert output.endswith("1 difference:\n  instance add3_2_mdelay (sbd_mdelay4_1) missing from routed\n")
 
 

@@ -207,6 +207,9 @@ def test_routed_block_agrees_with_the_router_log():
         pytest.fail(f"run 'make block' first, {' and '.join(missing)} not built", pytrace=False)
     result = routing.measure(routing.read(BASE / "6_final.def"))
     log = ROUTE_LOG.read_text()
-    for layer, length in re.findall(r"Total wire length on LAYER (\S+) = (\d+) um", log):
+    # The router reports after every iteration, so its last report of each layer is the routed one.
+    final = dict(re.findall(r"Total wire length on LAYER (\S+) = (\d+) um", log))
+    assert final
+    for layer, length in final.items():
         assert abs(result["lengths"].get(layer, 0.0) - int(length)) < 1, layer
     assert len(result["vias"]) == int(re.findall(r"Total number of vias = (\d+)", log)[-1])

@@ -7,6 +7,8 @@ import pytest
 from sbd import verilog
 from sbd.liberty import LibertyError
 from sbd.characterise import cell
+from sbd.characterise.deck import Corner
+from sbd.characterise.liberty import CellTables, write
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases" / "verilog"
@@ -86,10 +88,20 @@ def test_liberty_arc_without_a_specify_path_fails(tmp_path):
         verilog.rewrite(model, verilog.Library(library), "case_pc_1")
 
 
-def test_other_line_between_the_markers_fails(tmp_path):
-    text = (CASES / "case_pc_1.v").read_text().replace("    // END OF", "    $setup(REQ, ACK, 1.0);\n    // END OF")
+@pytest.mark.parametrize("line", ["$period(posedge REQ, 1.0);", "assign PC = REQ;"])
+def test_other_line_between_the_markers_fails(tmp_path, line):
+    text = (CASES / "case_pc_1.v").read_text().replace("    // END OF", f"    {line}\n    // END OF")
     model, library = copy_case(tmp_path, text)
-    with pytest.raises(verilog.ModelError, match="not a specify path"):
+    with pytest.raises(verilog.ModelError, match="not a specify path or timing check"):
+        verilog.rewrite(model, verilog.Library(library), "case_pc_1")
+
+
+@pytest.mark.parametrize("line", ["$setup(REQ, posedge ACK, 1.0);", "$width(posedge REQ);",
+                                  "$hold(posedge ACK, 1.0);"])
+def test_garbled_timing_check_fails(tmp_path, line):
+    text = (CASES / "case_pc_1.v").read_text().replace("    // END OF", f"    {line}\n    // END OF")
+    model, library = copy_case(tmp_path, text)
+    with pytest.raises(verilog.ModelError, match="needs [12] edge events and its limits"):
         verilog.rewrite(model, verilog.Library(library), "case_pc_1")
 
 
@@ -168,11 +180,16 @@ def walk(description):
     """Vectors that reach every rest state and then move each input once, with the outputs then due."""
     steps = []
     possible = set(itertools.product((0, 1), repeat=len(description.nodes)))
+    previous = None
     for state in description.rest_states():
         for pin in description.inputs:
             inputs = description.after(state, pin, 1 - state.inputs[description.inputs.index(pin)]).inputs
             for vector in description.setup(state) + [inputs]:
-                possible = {description.settle(vector, nodes) for nodes in possible}
+                if previous is None:
+                    possible = {description.settle(vector, nodes) for nodes in possible}
+                else:
+                    possible = {description.step(previous, vector, nodes) for nodes in possible}
+                previous = vector
                 expected = None
                 if len(possible) == 1:
                     expected = description.outputs_of(cell.State(vector, next(iter(possible))))
@@ -183,7 +200,15 @@ def walk(description):
 @pytest.mark.parametrize("path", sorted((ROOT / "cells").glob("*/liberty.toml")), ids=lambda path: path.parent.name)
 def test_committed_model_follows_its_cell_description(path, tmp_path):
     description = cell.load(path)
-    model = path.parent / f"{description.name}.v"
+    follows(description, path.parent / f"{description.name}.v", tmp_path)
+
+
+def test_flipflop_case_model_follows_its_description(tmp_path):
+    description = cell.load(ROOT / "tests" / "cases" / "characterise" / "case_latch_1.toml", "case_latch_1")
+    follows(description, CASES / "case_latch_1.v", tmp_path)
+
+
+def follows(description, model, tmp_path):
     steps = walk(description)
     ports = description.inputs + description.outputs
     lines = ["`timescale 1ns / 1ps", "module bench;"]
@@ -209,3 +234,148 @@ def test_committed_model_follows_its_cell_description(path, tmp_path):
             assert line == "".join(str(expected[pin]) for pin in description.outputs), vector
             checked += 1
     assert checked > len(steps) // 2
+
+
+# FLIP-FLOP PATHS AND TIMING CHECKS
+def latch_library(tmp_path, hold_fall=-0.0421296, extra=None):
+    """Liberty of the case flip-flop, written by the characteriser from made-up tables."""
+    description = cell.load(ROOT / "tests" / "cases" / "characterise" / "case_latch_1.toml", "case_latch_1")
+    tables = CellTables(description, 20.3)
+    tables.leakage = [(description.condition(state), 100.0) for state in description.rest_states()]
+    for pin in description.inputs:
+        tables.capacitance[pin] = {"rise": 0.002, "fall": 0.002}
+    for position, arc in enumerate(description.arcs):
+        tables.arcs.append((arc, {edge: {key: [[0.1 * (position + 1) + (0.01 if edge == "fall" else 0)] *
+                                               len(description.loads)] * len(description.slews)
+                                         for key in ("delay", "transition", "energy")} for edge in arc.edges}))
+    setup, hold = description.constraints
+    tables.constraints = [(setup, {"rise": 0.138889, "fall": 0.201852}), (hold, {"rise": 0.110185,
+                                                                               "fall": hold_fall})]
+    tables.constraints += extra or []
+    path = tmp_path / "latch.lib"
+    write(path, Corner("tt", "tt", 1.2, 25, ""), [tables])
+    return path
+
+
+def latch_model(tmp_path, text=None):
+    model = tmp_path / "cells" / "case_latch_1" / "case_latch_1.v"
+    model.parent.mkdir(parents=True, exist_ok=True)
+    model.write_text(text if text is not None else (CASES / "case_latch_1.v").read_text())
+    return model
+
+
+LATCH_LINES = [
+    "    (posedge CK => (Q : D)) = (0.100, 0.110);",
+    "    (CK => LACK) = (0.200, 0.210);",
+    "    if (CK && Q) (D => LACK) = (0.300, 0.310);",
+    "    if (CK && !Q) (D => LACK) = (0.400, 0.410);",
+    "    $setup(posedge D, posedge CK, 0.138889);",
+    "    $hold(posedge CK, posedge D, 0.110185);",
+    "    $setuphold(posedge CK, negedge D, 0.201852, -0.0421296);",
+]
+
+
+def test_flipflop_model_gets_its_clock_path_and_checks(tmp_path):
+    model = latch_model(tmp_path)
+    written = verilog.rewrite(model, verilog.Library(latch_library(tmp_path)), "case_latch_1").splitlines()
+    begin = next(index for index, line in enumerate(written) if "// LIBERTY DELAYS" in line)
+    assert written[begin + 1:begin + 1 + len(LATCH_LINES)] == LATCH_LINES
+    assert "// END OF LIBERTY DELAYS" in written[begin + 1 + len(LATCH_LINES)]
+
+
+def test_checks_without_a_negative_value_are_setup_and_hold(tmp_path):
+    text = (CASES / "case_latch_1.v").read_text().replace(
+        "    $setuphold(posedge CK, negedge D, 0.001, -0.001);\n",
+        "    $setup(negedge D, posedge CK, 0.001);\n    $hold(posedge CK, negedge D, 0.001);\n")
+    model = latch_model(tmp_path, text)
+    library = verilog.Library(latch_library(tmp_path, hold_fall=0.0421296))
+    written = verilog.rewrite(model, library, "case_latch_1")
+    assert "    $setup(negedge D, posedge CK, 0.201852);\n    $hold(posedge CK, negedge D, 0.0421296);\n" in written
+    assert "$setuphold" not in written
+
+
+def test_negative_value_needs_setuphold_in_the_model(tmp_path):
+    text = (CASES / "case_latch_1.v").read_text().replace(
+        "    $setuphold(posedge CK, negedge D, 0.001, -0.001);\n",
+        "    $setup(negedge D, posedge CK, 0.001);\n    $hold(posedge CK, negedge D, 0.001);\n")
+    model = latch_model(tmp_path, text)
+    with pytest.raises(verilog.ModelError, match=r"has no constraint for \$hold\(posedge CK, negedge D\), "
+                                                 r"\$setup\(negedge D, posedge CK\)"):
+        verilog.rewrite(model, verilog.Library(latch_library(tmp_path)), "case_latch_1")
+
+
+def test_liberty_constraint_without_a_check_in_the_model_fails(tmp_path):
+    text = (CASES / "case_latch_1.v").read_text().replace("    $hold(posedge CK, posedge D, 0.001);\n", "")
+    model = latch_model(tmp_path, text)
+    with pytest.raises(verilog.ModelError, match=r"no timing check for the Liberty constraint "
+                                                 r"\$hold\(posedge CK, posedge D\)"):
+        verilog.rewrite(model, verilog.Library(latch_library(tmp_path)), "case_latch_1")
+
+
+def test_clock_path_without_its_edge_fails(tmp_path):
+    text = (CASES / "case_latch_1.v").read_text().replace("(posedge CK => (Q : D))", "(CK => Q)")
+    model = latch_model(tmp_path, text)
+    with pytest.raises(verilog.ModelError, match=r"no arc for \(CK => Q\)"):
+        verilog.rewrite(model, verilog.Library(latch_library(tmp_path)), "case_latch_1")
+
+
+def pc_library(tmp_path, recovery, removal, width):
+    """Liberty of case_pc_1 from the case's own, with recovery, removal and pulse width groups on its pins."""
+    text = (CASES / "case.lib").read_text()
+    groups = {"RN": "", "REQ": ""}
+    for kind, value in (("recovery_rising", recovery), ("removal_rising", removal)):
+        groups["RN"] += (f'      timing () {{\n        related_pin : "REQ";\n        timing_type : {kind};\n'
+                         f'        rise_constraint (scalar) {{\n          values ("{value}");\n        }}\n      }}\n')
+    groups["REQ"] += ('      timing () {\n        related_pin : "REQ";\n        timing_type : min_pulse_width;\n'
+                      f'        rise_constraint (scalar) {{\n          values ("{width}");\n        }}\n      }}\n')
+    for pin, addition in groups.items():
+        start = text.index(f"pin ({pin})")
+        start = text.index("\n", start) + 1
+        text = text[:start] + addition + text[start:]
+    path = tmp_path / "checks.lib"
+    path.write_text(text)
+    return path
+
+
+PC_CHECKS = "    $recovery(posedge RN, posedge REQ, 0);\n    $removal(posedge RN, posedge REQ, 0);\n" \
+            "    $width(posedge REQ, 0);\n"
+
+
+@pytest.mark.parametrize("removal, lines", [
+    (0.0173, ["    $recovery(posedge RN, posedge REQ, 0.0412);", "    $removal(posedge RN, posedge REQ, 0.0173);"]),
+    (-0.0173, ["    $recrem(posedge RN, posedge REQ, 0.0412, -0.0173);"]),
+])
+def test_recovery_removal_and_width_checks(tmp_path, removal, lines):
+    checks = PC_CHECKS if removal > 0 else "    $recrem(posedge RN, posedge REQ, 0, 0);\n    $width(posedge REQ, 0);\n"
+    text = (CASES / "case_pc_1.v").read_text().replace("    // END OF", checks + "    // END OF")
+    model, _ = copy_case(tmp_path, text)
+    library = verilog.Library(pc_library(tmp_path, 0.0412, removal, 0.1525))
+    written = verilog.rewrite(model, library, "case_pc_1").splitlines()
+    begin = written.index(EXPECTED[3])
+    assert written[begin + 1:begin + 2 + len(lines)] == ["    $width(posedge REQ, 0.1525);"] + lines
+
+
+def test_width_that_is_not_positive_fails(tmp_path):
+    text = (CASES / "case_pc_1.v").read_text().replace("    // END OF", PC_CHECKS + "    // END OF")
+    model, _ = copy_case(tmp_path, text)
+    library = verilog.Library(pc_library(tmp_path, 0.0412, 0.0173, 0.0))
+    with pytest.raises(verilog.ModelError, match="min_pulse_width rise_constraint is 0, not positive"):
+        verilog.rewrite(model, library, "case_pc_1")
+
+
+def test_garbled_constraint_value_fails(tmp_path):
+    text = (CASES / "case_pc_1.v").read_text().replace("    // END OF", PC_CHECKS + "    // END OF")
+    model, _ = copy_case(tmp_path, text)
+    broken = pc_library(tmp_path, 0.0412, 0.0173, 0.1525)
+    broken.write_text(broken.read_text().replace('values ("0.0173");', 'values ("0.0173, 0.02");'))
+    with pytest.raises(verilog.ModelError, match="removal_rising rise_constraint: values are 2 numbers, not one"):
+        verilog.rewrite(model, verilog.Library(broken), "case_pc_1")
+
+
+def test_written_flipflop_model_compiles(tmp_path):
+    model = latch_model(tmp_path)
+    written = tmp_path / "written.v"
+    written.write_text(verilog.rewrite(model, verilog.Library(latch_library(tmp_path)), "case_latch_1"))
+    result = subprocess.run(["iverilog", "-o", str(tmp_path / "model.vvp"), str(written)], capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr

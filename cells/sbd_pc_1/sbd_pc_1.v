@@ -23,6 +23,9 @@ module sbd_pc_1 (REQ, ACK, RN, PC);
     if (!ACK && RN) (REQ => PC) = 0.189;
     if (RN) (ACK => PC) = (0.241, 0.206);
     if (!ACK) (RN => PC) = (0.202, 0.186);
+    $width(posedge REQ, 0.10787);
+    $recovery(posedge RN, posedge REQ, 0.0763889);
+    $removal(posedge RN, posedge REQ, 0.206481);
     // END OF LIBERTY DELAYS
   endspecify
 endmodule

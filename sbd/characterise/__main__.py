@@ -34,9 +34,11 @@ def main(argv=None):
 
     for path in written:
         print(f"wrote {path}")
-    for corner, (count, wall, cpu) in statistics.items():
+    for corner, (count, wall, cpu, kinds) in statistics.items():
         print(f"corner {corner}: {count} decks, {wall / count:.2f} s wall and {cpu / count:.2f} s CPU per deck")
-    total = sum(count for count, _, _ in statistics.values())
+        for kind, (kind_count, kind_wall, kind_cpu) in kinds.items():
+            print(f"  {kind}: {kind_count} decks, {kind_wall:.1f} s wall and {kind_cpu:.1f} s CPU in all")
+    total = sum(count for count, *_ in statistics.values())
     print(f"{total} decks in {elapsed:.1f} s wall, {arguments.jobs} at a time")
     return 0
 

@@ -5,17 +5,31 @@ from collections import deque
 from dataclasses import dataclass
 from pathlib import Path
 
-from .deck import SLEWS
+from .deck import LOADS, SLEWS
 from .logic import Expression, ExpressionError
 
-SENSES = ("positive_unate", "negative_unate")
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+ARC_TYPES = ("combinational", "rising_edge")
 EDGES = ("rise", "fall")
+LEVELS = ("high", "low")
+# constraint type: (related edge, order of the reference run), where "pin" puts the constrained pin's edge first
+ORDERED_TYPES = {
+    "setup_rising": ("rise", "pin"), "setup_falling": ("fall", "pin"),
+    "hold_rising": ("rise", "related"), "hold_falling": ("fall", "related"),
+    "recovery_rising": ("rise", "pin"), "recovery_falling": ("fall", "pin"),
+    "removal_rising": ("rise", "related"), "removal_falling": ("fall", "related"),
+}
+PULSE_TYPE = "min_pulse_width"
 TABLE_INPUT = {"L": 0, "H": 1, "-": None}
 TABLE_NEXT = {"L": 0, "H": 1, "N": "keep"}
 
 
 class CellError(ValueError):
     pass
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
 
 
 @dataclass(frozen=True)
@@ -25,15 +39,43 @@ class Arc:
     sense: str
     edges: tuple
     when: Expression | None
+    type: str = "combinational"
 
     @property
     def name(self):
         return f"{self.source}->{self.target}"
 
-    def input_edge(self, edge):
+    def input_edges(self, edge):
+        """Input edges that may give this output edge."""
+        if self.type == "rising_edge":
+            return ("rise",)
         if self.sense == "positive_unate":
-            return edge
-        return "fall" if edge == "rise" else "rise"
+            return (edge,)
+        if self.sense == "negative_unate":
+            return (other(edge),)
+        return EDGES
+
+
+@dataclass(frozen=True)
+class Constraint:
+    """One scalar timing check of an input pin, with the edges of that pin that it covers."""
+
+    type: str
+    pin: str
+    related: str
+    edges: tuple  # edges of the constrained pin; for a pulse, rise for a high pulse and fall for a low one
+
+    @property
+    def name(self):
+        return f"{self.type} {self.pin}" if self.type == PULSE_TYPE else f"{self.type} {self.pin}->{self.related}"
+
+    @property
+    def related_edge(self):
+        return ORDERED_TYPES[self.type][0]
+
+    @property
+    def pin_first(self):
+        return ORDERED_TYPES[self.type][1] == "pin"
 
 
 @dataclass(frozen=True)
@@ -58,6 +100,17 @@ class SideState:
 
     before: State
     after: State
+    input_edge: str
+
+
+@dataclass(frozen=True)
+class ConstraintState:
+    """A rest state from which a constraint is run, with the two input edges in the order that must work."""
+
+    before: State
+    events: tuple  # ((pin, level), (pin, level)), the order of the reference run
+    states: tuple  # rest states after the first and after the second event
+    judged: tuple  # outputs whose edges and levels decide whether the cell works
 
 
 class Statetable:
@@ -90,13 +143,27 @@ class Statetable:
         return results.pop()
 
 
+@dataclass(frozen=True)
+class FlipFlop:
+    """The Liberty ff group: one node that takes next_state on each rising edge of clocked_on."""
+
+    node: str
+    clocked_on: str
+    next_state: Expression
+
+    @property
+    def names(self):
+        return (self.node, f"{self.node}N")
+
+
 class Cell:
     """A cell as its liberty.toml describes it, with the logic to find side states and setup vectors."""
 
     def __init__(self, name, description, where):
         self.name = name
         self.where = where
-        known = {"pin", "statetable", "arc", "max_transition", "max_capacitance", "slews", "dont_use"}
+        known = {"pin", "statetable", "ff", "arc", "constraint", "max_transition", "max_capacitance", "slews",
+                 "loads", "dont_use"}
         unknown = set(description) - known
         if unknown:
             raise CellError(f"{where}: unknown keys {sorted(unknown)}")
@@ -109,7 +176,8 @@ class Cell:
                 raise CellError(f"{where}: '{key}' must be a positive number")
         self.max_transition = float(description["max_transition"])
         self.max_capacitance = float(description["max_capacitance"])
-        self.slews = self._slews(description.get("slews", SLEWS))
+        self.slews = self._index(description.get("slews", SLEWS), "slews", "ns")
+        self.loads = self._index(description.get("loads", LOADS), "loads", "pF")
 
         pins = description.get("pin")
         if not isinstance(pins, dict) or not pins:
@@ -124,10 +192,16 @@ class Cell:
         self.clocks = [pin for pin in self.inputs if self.pins[pin].get("clock")]
 
         self.statetable = None
+        self.ff = None
         self.nodes = []
+        if "statetable" in description and "ff" in description:
+            raise CellError(f"{where}: a cell has a [statetable] or an [ff], not both")
         if "statetable" in description:
             self.statetable = self._statetable(description["statetable"])
             self.nodes = list(self.statetable.nodes)
+        if "ff" in description:
+            self.ff = self._ff(description["ff"])
+            self.nodes = [self.ff.node]
 
         self.functions = {}
         for pin in self.outputs:
@@ -149,17 +223,27 @@ class Cell:
         self.arcs = [self._arc(entry) for entry in arcs]
         self._check_arcs()
 
+        entries = description.get("constraint", [])
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise CellError(f"{where}: 'constraint' must be [[constraint]] tables")
+        self.constraints = [constraint for entry in entries for constraint in self._constraints(entry)]
+        names = [(constraint.type, constraint.pin, constraint.related, constraint.edges)
+                 for constraint in self.constraints]
+        for position, key in enumerate(names):
+            if key in names[:position]:
+                raise CellError(f"{where}: constraint {self.constraints[position].name} is given twice")
+
     # DESCRIPTION
-    def _slews(self, values):
+    def _index(self, values, key, unit):
         if not isinstance(values, (list, tuple)) or len(values) < 2:
-            raise CellError(f"{self.where}: slews of {self.name} must be a list of at least two values")
+            raise CellError(f"{self.where}: {key} of {self.name} must be a list of at least two values")
         for value in values:
             if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
                     or value <= 0:
-                raise CellError(f"{self.where}: slews of {self.name} hold {value!r}, not a positive number of ns")
+                raise CellError(f"{self.where}: {key} of {self.name} hold {value!r}, not a positive number of {unit}")
         for lower, upper in zip(values, values[1:]):
             if upper <= lower:
-                raise CellError(f"{self.where}: slews of {self.name} do not rise strictly ({lower} then {upper})")
+                raise CellError(f"{self.where}: {key} of {self.name} do not rise strictly ({lower} then {upper})")
         return tuple(float(value) for value in values)
 
     def _pin(self, pin, entry):
@@ -188,6 +272,23 @@ class Cell:
             raise CellError(f"{self.where}: statetable has no rows")
         return Statetable(inputs, nodes, rows, self.where)
 
+    def _ff(self, entry):
+        if not isinstance(entry, dict) or set(entry) != {"node", "clocked_on", "next_state"}:
+            raise CellError(f"{self.where}: [ff] needs exactly 'node', 'clocked_on' and 'next_state'")
+        node = entry["node"]
+        if not isinstance(node, str) or not node.isidentifier():
+            raise CellError(f"{self.where}: [ff] node {node!r} is not a name")
+        if {node, f"{node}N"} & set(self.pins):
+            raise CellError(f"{self.where}: [ff] node names {node} and {node}N must be new names")
+        clock = entry["clocked_on"]
+        if clock not in self.inputs:
+            raise CellError(f"{self.where}: [ff] clocked_on {clock!r} is not an input pin")
+        next_state = self._expression(entry["next_state"], "[ff] next_state")
+        allowed = set(self.inputs) | {node}
+        if not next_state.names() <= allowed:
+            raise CellError(f"{self.where}: [ff] next_state names {sorted(next_state.names() - allowed)}")
+        return FlipFlop(node, clock, next_state)
+
     def _expression(self, text, what):
         if not isinstance(text, str):
             raise CellError(f"{self.where}: {what} is not a string")
@@ -197,7 +298,7 @@ class Cell:
             raise CellError(f"{self.where}: {what}: {error}") from None
 
     def _arc(self, entry):
-        unknown = set(entry) - {"from", "to", "sense", "edges", "when"}
+        unknown = set(entry) - {"from", "to", "sense", "edges", "when", "type"}
         if unknown:
             raise CellError(f"{self.where}: arc has unknown keys {sorted(unknown)}")
         source, target = entry.get("from"), entry.get("to")
@@ -205,6 +306,14 @@ class Cell:
             raise CellError(f"{self.where}: arc from {source} to {target} needs an input and an output pin")
         if entry.get("sense") not in SENSES:
             raise CellError(f"{self.where}: arc {source}->{target} needs sense {' or '.join(SENSES)}")
+        kind = entry.get("type", "combinational")
+        if kind not in ARC_TYPES:
+            raise CellError(f"{self.where}: arc {source}->{target} has type {kind!r}, not one of {ARC_TYPES}")
+        if kind == "rising_edge" and (self.ff is None or source != self.ff.clocked_on):
+            raise CellError(f"{self.where}: arc {source}->{target} is rising_edge, but {source} is not the "
+                            f"clocked_on pin of an [ff]")
+        if kind == "rising_edge" and entry["sense"] != "non_unate":
+            raise CellError(f"{self.where}: arc {source}->{target} is rising_edge, so its sense is non_unate")
         edges = entry.get("edges")
         if not isinstance(edges, list) or not edges or not set(edges) <= set(EDGES) or len(set(edges)) != len(edges):
             raise CellError(f"{self.where}: arc {source}->{target} needs edges from {EDGES}")
@@ -214,7 +323,7 @@ class Cell:
             allowed = (set(self.inputs) - {source}) | set(self.outputs) | set(self.nodes)
             if not when.names() <= allowed:
                 raise CellError(f"{self.where}: arc {source}->{target} when names {sorted(when.names() - allowed)}")
-        return Arc(source, target, entry["sense"], tuple(edge for edge in EDGES if edge in edges), when)
+        return Arc(source, target, entry["sense"], tuple(edge for edge in EDGES if edge in edges), when, kind)
 
     def _check_arcs(self):
         seen = set()
@@ -223,6 +332,10 @@ class Cell:
             if key in seen:
                 raise CellError(f"{self.where}: arc {arc.name} is given twice")
             seen.add(key)
+            if arc.type == "combinational" and self.ff is not None and arc.source == self.ff.clocked_on and \
+                    arc.source not in self.functions[arc.target].names():
+                raise CellError(f"{self.where}: arc {arc.name} is combinational, but {arc.target} follows "
+                                f"{arc.source} only through the stored {self.ff.node}, so its type is rising_edge")
             for edge in EDGES:
                 found = self.side_states(arc, edge)
                 if edge in arc.edges and not found:
@@ -231,14 +344,51 @@ class Cell:
                     raise CellError(f"{self.where}: arc {arc.name}: output {edge} happens "
                                     f"({found[0].before.label(self, arc.source)}) but is not in its edges")
                 wrong = self.side_states(arc, edge, against_sense=True)
+                if wrong and arc.type == "rising_edge":
+                    raise CellError(f"{self.where}: arc {arc.name} is rising_edge, but output {edge} also follows "
+                                    f"the falling clock ({wrong[0].before.label(self, arc.source)})")
                 if wrong:
                     raise CellError(f"{self.where}: arc {arc.name} is {arc.sense}, but output {edge} also follows "
                                     f"the other input edge ({wrong[0].before.label(self, arc.source)})")
 
+    def _constraints(self, entry):
+        unknown = set(entry) - {"pin", "related", "types", "level"}
+        if unknown:
+            raise CellError(f"{self.where}: constraint has unknown keys {sorted(unknown)}")
+        pin, related, types = entry.get("pin"), entry.get("related"), entry.get("types")
+        if pin not in self.inputs:
+            raise CellError(f"{self.where}: constraint pin {pin!r} is not an input pin")
+        known = tuple(ORDERED_TYPES) + (PULSE_TYPE,)
+        if not isinstance(types, list) or not types or not set(types) <= set(known) or len(set(types)) != len(types):
+            raise CellError(f"{self.where}: constraint of {pin} needs types from {known}")
+        pulse = PULSE_TYPE in types
+        if pulse and len(types) > 1:
+            raise CellError(f"{self.where}: constraint of {pin}: {PULSE_TYPE} takes an entry of its own")
+        if pulse:
+            if related not in (None, pin) or entry.get("level") not in LEVELS:
+                raise CellError(f"{self.where}: {PULSE_TYPE} of {pin} needs level 'high' or 'low' and no other "
+                                f"related pin")
+            constraint = Constraint(PULSE_TYPE, pin, pin, ("rise" if entry["level"] == "high" else "fall",))
+            if not self.pulse_states(constraint):
+                raise CellError(f"{self.where}: {constraint.name} {entry['level']}: no rest state shows a pulse")
+            return [constraint]
+        if "level" in entry:
+            raise CellError(f"{self.where}: constraint of {pin}: 'level' belongs to {PULSE_TYPE} only")
+        if related not in self.inputs or related == pin:
+            raise CellError(f"{self.where}: constraint of {pin} needs another input pin as related, not {related!r}")
+        found = []
+        for kind in types:
+            trial = Constraint(kind, pin, related, EDGES)
+            edges = tuple(edge for edge in EDGES if self.constraint_states(trial, edge))
+            if not edges:
+                raise CellError(f"{self.where}: constraint {trial.name}: no rest state shows it")
+            found.append(Constraint(kind, pin, related, edges))
+        return found
+
     # LOGIC
     def settle(self, inputs, nodes):
         if self.statetable is None:
-            return ()
+            return tuple(nodes)
         levels = dict(zip(self.inputs, inputs))
         table_inputs = [levels[pin] for pin in self.statetable.inputs]
         for _ in range(2 ** len(nodes) + 1):
@@ -247,6 +397,16 @@ class Cell:
                 return nodes
             nodes = following
         raise CellError(f"{self.where}: statetable does not settle for inputs {inputs}")
+
+    def step(self, inputs, changed, nodes):
+        """Nodes after the inputs change from inputs to changed, the clock edge of an [ff] included."""
+        nodes = tuple(nodes)
+        if self.ff is not None:
+            position = self.inputs.index(self.ff.clocked_on)
+            if inputs[position] == 0 and changed[position] == 1:
+                values = dict(zip(self.inputs, inputs)) | dict(zip(self.nodes, nodes))
+                nodes = (self.ff.next_state.value(values),)
+        return self.settle(changed, nodes)
 
     def outputs_of(self, state):
         values = state.values(self)
@@ -264,38 +424,123 @@ class Cell:
                     found.append(State(inputs, nodes))
         return found
 
+    def level(self, state, pin):
+        return state.inputs[self.inputs.index(pin)]
+
     def after(self, state, pin, level):
         inputs = list(state.inputs)
         inputs[self.inputs.index(pin)] = level
         inputs = tuple(inputs)
-        return State(inputs, self.settle(inputs, state.nodes))
+        return State(inputs, self.step(state.inputs, inputs, state.nodes))
 
     def side_states(self, arc, edge, against_sense=False):
         """Rest states from which the arc's input edge moves its output by this edge, and its when holds."""
-        input_edge = arc.input_edge(edge)
+        input_edges = arc.input_edges(edge)
         if against_sense:
-            input_edge = "fall" if input_edge == "rise" else "rise"
-        level_before = 0 if input_edge == "rise" else 1
+            input_edges = tuple(other(input_edge) for input_edge in input_edges if other(input_edge)
+                                not in input_edges)
         output_before = 0 if edge == "rise" else 1
         found = []
-        for state in self.rest_states():
-            if state.inputs[self.inputs.index(arc.source)] != level_before:
-                continue
-            following = self.after(state, arc.source, 1 - level_before)
-            if self.outputs_of(state)[arc.target] != output_before:
-                continue
-            if self.outputs_of(following)[arc.target] != 1 - output_before:
-                continue
-            if arc.when is not None:
-                values = state.values(self) | self.outputs_of(state)
-                if not arc.when.value(values):
+        for input_edge in input_edges:
+            level_before = 0 if input_edge == "rise" else 1
+            for state in self.rest_states():
+                if self.level(state, arc.source) != level_before:
                     continue
-            found.append(SideState(state, following))
+                following = self.after(state, arc.source, 1 - level_before)
+                if self.outputs_of(state)[arc.target] != output_before:
+                    continue
+                if self.outputs_of(following)[arc.target] != 1 - output_before:
+                    continue
+                if arc.when is not None:
+                    values = state.values(self) | self.outputs_of(state)
+                    if not arc.when.value(values):
+                        continue
+                found.append(SideState(state, following, input_edge))
+        return found
+
+    def judged(self, constraint):
+        """Outputs that show whether the cell works: for a pulse every output, otherwise those whose function
+        does not name the constrained pin, since the others follow that pin whatever was stored."""
+        if constraint.type == PULSE_TYPE:
+            return tuple(self.outputs)
+        return tuple(pin for pin in self.outputs if constraint.pin not in self.functions[pin].names())
+
+    def run(self, state, events):
+        """Rest states after each event of a sequence of (pin, level)."""
+        states = []
+        for pin, level in events:
+            state = self.after(state, pin, level)
+            states.append(state)
+        return tuple(states)
+
+    def constraint_states(self, constraint, edge):
+        """Rest states from which the order of the constrained pin's edge and the related edge matters.
+
+        It matters where the judged outputs end differently in the two orders, or where, with the constrained
+        pin's edge first, that edge leaves them and the related edge moves them (the release of a reset), since
+        that delay must then not grow. An edge that moves them itself, such as the assertion of a reset, is left
+        to other checks.
+        """
+        pin_before = 0 if edge == "rise" else 1
+        related_before = 0 if constraint.related_edge == "rise" else 1
+        pin_event = (constraint.pin, 1 - pin_before)
+        related_event = (constraint.related, 1 - related_before)
+        ordered = (pin_event, related_event) if constraint.pin_first else (related_event, pin_event)
+        judged = self.judged(constraint)
+        found = []
+        for state in self.rest_states():
+            if self.level(state, constraint.pin) != pin_before or \
+                    self.level(state, constraint.related) != related_before:
+                continue
+            states = self.run(state, ordered)
+            pin_first = self.run(state, (pin_event, related_event))
+            related_first = self.run(state, (related_event, pin_event))
+            levels = [self.outputs_of(item) for item in (state,) + pin_first]
+            ends = self.outputs_of(related_first[-1])
+            first = any(levels[0][pin] != levels[1][pin] for pin in judged)
+            second = any(levels[1][pin] != levels[2][pin] for pin in judged)
+            if (second and not first) or any(levels[-1][pin] != ends[pin] for pin in judged):
+                found.append(ConstraintState(state, ordered, states, judged))
+        return found
+
+    def pulse_states(self, constraint):
+        """Rest states from which a pulse of the pin moves an output."""
+        edge = constraint.edges[0]
+        before = 0 if edge == "rise" else 1
+        events = ((constraint.pin, 1 - before), (constraint.pin, before))
+        found = []
+        for state in self.rest_states():
+            if self.level(state, constraint.pin) != before:
+                continue
+            states = self.run(state, events)
+            levels = [self.outputs_of(item) for item in (state,) + states]
+            if any(levels[index] != levels[index + 1] for index in range(2)):
+                found.append(ConstraintState(state, events, states, self.judged(constraint)))
+        return found
+
+    def states_of(self, constraint, edge):
+        if constraint.type == PULSE_TYPE:
+            return self.pulse_states(constraint)
+        return self.constraint_states(constraint, edge)
+
+    def clock_holds(self):
+        """Rest states from which a rising clock edge of the [ff] leaves the node, with the outputs it leaves."""
+        if self.ff is None:
+            return []
+        found = []
+        for state in self.rest_states():
+            if self.level(state, self.ff.clocked_on) != 0:
+                continue
+            following = self.after(state, self.ff.clocked_on, 1)
+            if following.nodes != state.nodes:
+                continue
+            before, after = self.outputs_of(state), self.outputs_of(following)
+            found.append((state, following, tuple(pin for pin in self.outputs if before[pin] == after[pin])))
         return found
 
     def setup(self, target):
         """Input vectors from power-up to the target state, one input changed at a time."""
-        if self.statetable is None:
+        if not self.nodes:
             return [target.inputs]
         held = {}
         for state in self.rest_states():
@@ -321,7 +566,7 @@ class Cell:
                 changed = list(inputs)
                 changed[index] = 1 - changed[index]
                 changed = tuple(changed)
-                following = (changed, frozenset(self.settle(changed, nodes) for nodes in possible))
+                following = (changed, frozenset(self.step(inputs, changed, nodes) for nodes in possible))
                 if following not in came_from:
                     came_from[following] = node
                     queue.append(following)

@@ -86,6 +86,21 @@ def number(value):
     return format(value, ".9g")
 
 
+def join(points, time, level, length):
+    """PWL points with one more ramp. A ramp that starts before the last one ends takes over where the two
+    lines meet, so a pulse narrower than its edges stays a pulse of that width at half swing."""
+    (start, first), (end, second) = points[-2:] if len(points) > 1 else (points[0], points[0])
+    if time >= end or end == start:
+        return points + [(time, second)] * (time > end) + [(time + length, level)]
+    slope = (second - first) / (end - start)
+    turn = (level - second) / length
+    meet = (second - first + slope * start - turn * time) / (slope - turn) if turn != slope else end
+    if meet <= start:
+        return points[:-1] + [(time + length, level)]
+    meet = min(meet, end)
+    return points[:-1] + [(meet, first + slope * (meet - start)), (time + length, level)]
+
+
 @dataclass
 class Instance:
     """One copy of the cell with its own supply, input sources and loads."""
@@ -107,6 +122,7 @@ class Deck:
         self.label = label
         self.instances = []
         self.measurements = []
+        self.optional = set()  # measurements that may fail, where a failure is itself the result
         self.stop = None
         self.max_step = MAX_STEP
         self.options = OPTIONS
@@ -127,8 +143,10 @@ class Deck:
     def supply(self, index):
         return f"vdd_{index}"
 
-    def measure(self, name, statement):
+    def measure(self, name, statement, optional=False):
         self.measurements.append((name, f"meas tran {name} {statement}"))
+        if optional:
+            self.optional.add(name)
 
     def level(self, name, pin, index, time):
         self.measure(name, f"find v({self.node(pin, index)}) at={number(time)}n")
@@ -158,7 +176,7 @@ class Deck:
                 points = [(0.0, instance.inputs[pin])]
                 for time, event_pin, level, length in instance.events:
                     if event_pin == pin:
-                        points += [(time, points[-1][1]), (time + length, level)]
+                        points = join(points, time, level, length)
                 pwl = " ".join(f"{number(time)}n {number(level * vdd)}" for time, level in points)
                 lines.append(f"V{pin.lower()}_{index} {self.node(pin, index)} 0 PWL({pwl})")
             for pin, load in instance.loads.items():
@@ -226,19 +244,19 @@ class ArcDeck(Deck):
         self.side = side
         self.slew = slew
         sequence = cell.setup(side.before)
-        self.edge_time = START + setup_length(sequence, max(LOADS))
-        self.stop = self.edge_time + ramp(slew) + settle(max(LOADS))
+        self.edge_time = START + setup_length(sequence, max(cell.loads))
+        self.stop = self.edge_time + ramp(slew) + settle(max(cell.loads))
         vdd = corner.vdd
         target = arc.target
-        input_edge = arc.input_edge(edge)
+        input_edge = side.input_edge
         before = cell.outputs_of(side.before)
         after = cell.outputs_of(side.after)
         self.moves = {pin: (before[pin], after[pin]) for pin in cell.outputs if before[pin] != after[pin]}
 
-        for index, load in enumerate(LOADS):
+        for index, load in enumerate(cell.loads):
             instance = Instance(dict(zip(cell.inputs, sequence[0])))
-            instance.loads = {pin: (load if pin == target else LOADS[0]) for pin in cell.outputs}
-            place_setup(cell, instance, sequence, START, max(LOADS))
+            instance.loads = {pin: (load if pin == target else cell.loads[0]) for pin in cell.outputs}
+            place_setup(cell, instance, sequence, START, max(cell.loads))
             instance.events.append((self.edge_time, arc.source, 1 if input_edge == "rise" else 0, ramp(slew)))
             self.instances.append(instance)
 
@@ -283,7 +301,7 @@ class PinDeck(Deck):
         self.raised = cell.after(state, pin, 1)
         self.lowered = cell.after(self.raised, pin, 0)
         sequence = cell.setup(state)
-        load = LOADS[0]
+        load = cell.loads[0]
         longest = ramp(max(cell.slews))
         self.rise_time = START + setup_length(sequence, load)
         self.fall_time = self.rise_time + longest + settle(load)
@@ -370,11 +388,17 @@ class LeakageDeck(Deck):
 
 
 MEASURED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
+FAILED_MEASURE = re.compile(r"^error: measure\s+(\w+)\s", re.IGNORECASE)
 
 
 def parse_output(deck, text, errors):
-    """Measurements that ngspice printed as 'name = value', every expected one exactly once."""
+    """Measurements that ngspice printed as 'name = value', every expected one exactly once.
+
+    An optional measurement of the deck may fail, and is then left out of the values.
+    """
     expected = set(deck.names)
+    errors = [line for line in errors
+              if not (FAILED_MEASURE.match(line) and FAILED_MEASURE.match(line).group(1).lower() in deck.optional)]
     values = {}
     for line in text.splitlines():
         match = MEASURED.match(line)
@@ -390,7 +414,7 @@ def parse_output(deck, text, errors):
         if name in values:
             deck.fail(f"ngspice printed {name} twice")
         values[name] = value
-    missing = [name for name in deck.names if name not in values]
+    missing = [name for name in deck.names if name not in values and name not in deck.optional]
     if missing or errors:
         shown = ", ".join(missing[:6]) + (" ..." if len(missing) > 6 else "")
         said = f" (ngspice: {errors[0]})" if errors else ""

@@ -19,6 +19,7 @@ class CellTables:
     capacitance: dict = field(default_factory=dict)  # pin: {"rise": pF, "fall": pF}
     passive: dict = field(default_factory=dict)  # pin: {edge: [pJ per slew]}
     arcs: list = field(default_factory=list)  # (arc, {edge: {"delay", "transition", "energy": 5 x 5}})
+    constraints: list = field(default_factory=list)  # (constraint, {edge: ns})
 
 
 def number(value):
@@ -70,6 +71,11 @@ class Writer:
         for position, values in enumerate(rows):
             self.line(f'  "{row(values)}"' + (", \\" if position < len(rows) - 1 else " \\"))
         self.line(");")
+        self.close()
+
+    def scalar(self, kind, value):
+        self.open(f"{kind} (scalar)")
+        self.line(f'values ("{number(value)}");')
         self.close()
 
 
@@ -138,6 +144,12 @@ def write_cell(writer, tables):
         writer.attribute("when", f'"{when}"')
         writer.close()
 
+    if cell.ff is not None:
+        writer.open(f"ff ({','.join(cell.ff.names)})")
+        writer.attribute("clocked_on", f'"{cell.ff.clocked_on}"')
+        writer.attribute("next_state", f'"{cell.ff.next_state.text}"')
+        writer.close()
+
     if cell.statetable is not None:
         table = cell.statetable
         writer.open(f'statetable ("{" ".join(table.inputs)}", "{" ".join(table.nodes)}")')
@@ -162,6 +174,18 @@ def write_cell(writer, tables):
         writer.attribute("capacitance", number((rise + fall) / 2))
         writer.attribute("rise_capacitance", number(rise))
         writer.attribute("fall_capacitance", number(fall))
+        checks = {}
+        for constraint, values in tables.constraints:
+            if constraint.pin == pin:
+                checks.setdefault((constraint.related, constraint.type), {}).update(values)
+        for (related, kind), values in checks.items():
+            writer.open("timing ()")
+            writer.attribute("related_pin", f'"{related}"')
+            writer.attribute("timing_type", kind)
+            for edge in ("rise", "fall"):
+                if edge in values:
+                    writer.scalar(f"{edge}_constraint", values[edge])
+            writer.close()
         if tables.passive.get(pin):
             writer.open("internal_power ()")
             for edge, energy in tables.passive[pin].items():
@@ -182,14 +206,14 @@ def write_cell(writer, tables):
             writer.open("timing ()")
             writer.attribute("related_pin", f'"{arc.source}"')
             writer.attribute("timing_sense", arc.sense)
-            writer.attribute("timing_type", "combinational")
+            writer.attribute("timing_type", arc.type)
             if arc.when is not None:
                 writer.attribute("when", f'"{when_text(arc)}"')
             for edge in ("rise", "fall"):
                 if edge in edges:
-                    writer.table(f"cell_{edge}", DELAY_TEMPLATE, edges[edge]["delay"], cell.slews, LOADS)
+                    writer.table(f"cell_{edge}", DELAY_TEMPLATE, edges[edge]["delay"], cell.slews, cell.loads)
                     writer.table(f"{edge}_transition", DELAY_TEMPLATE, edges[edge]["transition"], cell.slews,
-                                 LOADS)
+                                 cell.loads)
             writer.close()
         for arc, edges in arcs:
             writer.open("internal_power ()")
@@ -198,7 +222,8 @@ def write_cell(writer, tables):
                 writer.attribute("when", f'"{when_text(arc)}"')
             for edge in ("rise", "fall"):
                 if edge in edges:
-                    writer.table(f"{edge}_power", ENERGY_TEMPLATE, edges[edge]["energy"], cell.slews, LOADS)
+                    writer.table(f"{edge}_power", ENERGY_TEMPLATE, edges[edge]["energy"], cell.slews,
+                                 cell.loads)
             writer.close()
         writer.close()
     writer.close()

@@ -2,7 +2,7 @@
 
 `sg13g2_sbd` is a small standard-cell library for IHP SG13G2. It rebuilds the semi-bundled delay (SBD) wrapper and the domino datapath of Yang and Brunvand, "Using Dynamic Domino Circuits in Self-Timed Systems" (GLSVLSI 2003), as cells that abut `sg13g2_stdcell` on its 3.78 um row and run at 1.2 V on thin-oxide devices. Every cell is drawn by a `klayout.db` script from one rule table and characterised with ngspice on its own extracted netlist at the typical and slow corners. The paper's example block, a 12-bit self-timed adder of ADD3 and INC3 stages, is generated from the cells that exist and placed and routed beside the kit's cells. Our main concern is that each matched delay tracks the logic it stands in for.
 
-The library so far contains the row template, the rule table, the dense drawing helpers, `sbd_pc_1` (SBD_PC generalized C-element, 10 sites) and `sbd_mdelay4_1` (MDelay, a four-stage fast-reset chain, 21 sites). Both are wired in Metal1 and poly only. A study compares each with the same function built from kit cells, and each datasheet gives the ratios. The routed block so far holds the control cells of the adder's four ADD3 wrappers. Everything else of the plan stands on the pending list.
+The library so far contains the row template, the rule table, the dense drawing helpers, `sbd_pc_1` (SBD_PC generalized C-element, 10 sites), `sbd_mdelay4_1` (MDelay, a four-stage fast-reset chain, 21 sites) and `sbd_ack_1` (SBD_ACK generalized C-element, 11 sites). All are wired in Metal1 and poly only. A study compares each with the same function built from kit cells, and each datasheet gives the ratios. The routed block so far holds the REQ buffer, SBD_PC and MDelay of each of the adder's four ADD3 wrappers. Everything else of the plan stands on the pending list.
 
 `cells/library.toml` names the layout script of each cell. A parameterised cell has one script for all its sizes, kept in a folder without the size in its name. `cells/sbd_mdelay/layout.py` draws every `sbd_mdelay<N>_1`, with N taken from the cell's `stages` entry in `cells/library.toml`, so `cells/sbd_mdelay4_1/` holds no layout script.
 
@@ -57,7 +57,7 @@ PyPI packages come from `requirements.txt`, with exact versions. The other tools
 
 ## Block
 
-`sbd/block.py` writes `sbd_adder12`, the adder's flat structural netlist, from the cells of `cells/library.toml` and the kit's cells, and refuses a cell that is not in the library or a pin that is left open. For now it places, in each of the four ADD3 wrappers, a `sg13g2_buf_4` that drives the wrapper's REQ, `sbd_pc_1` and `sbd_mdelay4_1`. Block ports stand in for each wrapper's ACK, PC and CK until the cells that make or take them are drawn. The buffer is sized for MDelay A's 96.6 ps `max_transition` at ss, because `sg13g2_buf_2` leaves almost nothing to spare on a 20 to 25 fF net.
+`sbd/block.py` writes `sbd_adder12`, the adder's flat structural netlist, from the cells of `cells/library.toml` and the kit's cells, and refuses a cell that is not in the library or a pin that is left open. For now it places, in each of the four ADD3 wrappers, a `sg13g2_buf_4` that drives the wrapper's REQ, `sbd_pc_1`, `sbd_mdelay4_1` and `sbd_ack_1`, whose ACK closes the loop back to SBD_PC. SBD_ACK's LACK and PCDONE and each wrapper's PC, CK and ACK are block ports, standing in for the latches, ADD3, MD_PC and the INC3 chain until those are drawn. The buffer is sized for MDelay A's 96.6 ps `max_transition` at ss, because `sg13g2_buf_2` leaves almost nothing to spare on a 20 to 25 fF net.
 
 `make block` runs one `make finish` of OpenROAD-flow-scripts on the `ihp-sg13g2` platform, with the generated netlist as `SYNTH_NETLIST_FILES` and our LEF, Liberty and GDS added. The flow files in `flow/` hold what departs from the platform.
 
