@@ -1,4 +1,4 @@
-/* Written by hand for the tests of the latch completion bench and of the datasheet timing checks. */
+/* A test input composed for the tests of the datasheet timing checks. */
 library (latch_case) {
   time_unit : "1ns";
   capacitive_load_unit (1,pf);

@@ -1,4 +1,4 @@
-# Written by hand as a test input of tests/test_routing.py, not flow output.
+# A test input composed for tests/test_routing.py, not flow output.
 VERSION 5.8 ;
 DESIGN case ;
 UNITS DISTANCE MICRONS 1000 ;
