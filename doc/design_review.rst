@@ -133,7 +133,7 @@ The departures of the first two cells from the plan were reviewed by a reviewer 
      - RN released 100 ps after REQ rises delays PC by 88 ps at tt, more than one MDelay stage, so the first result after reset can be latched before ADD3 has evaluated. Nothing checks the order.
      - low
      - RN must be released before REQ rises. A bench row and the Liberty or testbench check come with SBD_ACK, which shares the reset.
-     - ``recovery_rising`` and ``removal_rising`` of RN against REQ in the Liberty (76.4 and 206.5 ps at tt, 116.7 and 265.7 ps at ss), with ``$recovery`` and ``$removal`` in the model. Signoff refuses both types for this cell, because by its statetable the falling REQ stores, so they stand on the pending list as ``tool:`` rows and ``tests/test_constraint_views.py`` re-simulates them instead. SBD_ACK has the same pair for RN against LACK (392.6 and 46.3 ps at tt, 513.0 and 55.1 ps at ss), with the same ``tool:`` rows and the same stand-in test.
+     - ``recovery_rising`` and ``removal_rising`` of RN against the rising REQ in the Liberty (76.4 and 206.5 ps at tt, 116.7 and 265.7 ps at ss), with ``$recovery`` and ``$removal`` in the model, and ``tests/test_constraint_views.py`` re-simulates both at each corner. Signoff refuses both types, because the cell stores on the falling REQ, so they stand on the pending list. The release of RN against the falling REQ, the edge that stores, is not characterised, and a release near that edge decides whether PC sets and can leave a runt on PC. SBD_ACK has the same pair against the rising LACK (392.6 and 46.3 ps at tt, 513.0 and 55.1 ps at ss), refused and pending for the same reason, and its release of RN against the falling LACK is not characterised either. No test of ours re-simulates the SBD_ACK pair.
    * - F3
      - Pin A of MDelay offered one via landing, because the cell's own Via1 and Metal2 covered the second track of the pin bar.
      - low
@@ -143,7 +143,7 @@ The departures of the first two cells from the plan were reviewed by a reviewer 
      - A low pulse of 66 to 74 ps on A (tt) leaves the chain part-reset and gives early Z edges, and a REQ pulse of 170 ps or more latches PC high with no CK. The four-phase protocol rules both out, so only a glitch can cause them.
      - low
      - ``min_pulse_width`` on A and REQ in Liberty and ``$width`` checks in the models.
-     - ``min_pulse_width`` high on REQ (107.9 ps at tt, 150.5 ps at ss), judged by signoff ``arcs``, and low and high on A (80.6 and 414.8 ps at tt, 117.1 and 659.3 ps at ss), which signoff does not simulate for a cell without state, so ``tests/test_constraint_views.py`` re-simulates them. The high pulse on A covers the REQ pulse that sets PC but gives no CK, since REQ drives A. Each model has the matching ``$width`` checks.
+     - ``min_pulse_width`` high on REQ (107.9 ps at tt, 150.5 ps at ss), judged by signoff ``arcs``, and low and high on A (80.6 and 414.8 ps at tt, 117.1 and 659.3 ps at ss), which signoff does not simulate for a cell without state, so ``tests/test_constraint_views.py`` re-simulates them. Every check is taken with 1 fF on each output. The high pulse on A covers the REQ pulse that sets PC but gives no CK, since REQ drives A, at 1 fF on Z only. With 23.4 fF on Z a pulse of that width leaves Z short of a full level, so there it does not cover that REQ pulse. Each model has the matching ``$width`` checks.
 
 Among the cases that held were the bench itself (reproduced at 1.054 and 0.951), 20 fF on Z against routed CK wires of 2.3 to 8.1 fF, the complementary networks and power-up of SBD_PC, REQ rising right after ACK falls, Metal2 inside the cells against vertical routes and abutment, and OpenSTA reading both corner libraries.
 

@@ -234,7 +234,7 @@ def tables(cell_name, libraries, kit_names, kit_libraries):
     checks = {corner: constraints(libraries[corner], cell_name) for corner in corners}
     keys = same_keys(checks, f"{cell_name}: timing checks")
     if keys:
-        lines += table_head("Timing checks, scalar, with 50 ps edges on both pins",
+        lines += table_head("Timing checks, scalar, with 50 ps edges on both pins and 1 fF on each output",
                             ["Check", *[f"{c} (ps)" for c in corners]])
         for pin, related, kind, edge in keys:
             if kind == "min_pulse_width":
