@@ -143,7 +143,7 @@ The departures of the first two cells from the plan were reviewed by a reviewer 
      - A low pulse of 66 to 74 ps on A (tt) leaves the chain part-reset and gives early Z edges, and a REQ pulse of 170 ps or more latches PC high with no CK. The four-phase protocol rules both out, so only a glitch can cause them.
      - low
      - ``min_pulse_width`` on A and REQ in Liberty and ``$width`` checks in the models.
-     - ``min_pulse_width`` high on REQ (107.9 ps at tt, 150.5 ps at ss), judged by signoff ``arcs``, and low and high on A (80.6 and 414.8 ps at tt, 117.1 and 659.3 ps at ss), which signoff does not simulate for a cell without state, so ``tests/test_constraint_views.py`` re-simulates them. Every check is taken with 1 fF on each output. The high pulse on A covers the REQ pulse that sets PC but gives no CK, since REQ drives A, at 1 fF on Z only. With 23.4 fF on Z a pulse of that width leaves Z short of a full level, so there it does not cover that REQ pulse. Each model has the matching ``$width`` checks.
+     - ``min_pulse_width`` high on REQ (107.9 ps at tt, 150.5 ps at ss), judged by signoff ``arcs``, and low and high on A (80.6 and 414.8 ps at tt, 117.1 and 659.3 ps at ss), which signoff does not simulate for a cell without state, so ``tests/test_constraint_views.py`` re-simulates them. Every check is taken with 1 fF on each output. The high pulse on A covers the REQ pulse that sets PC but gives no CK, since REQ drives A, at that load only. With 23.4 fF on Z a pulse of that width leaves Z short of a full level and does not cover it. Each model has the matching ``$width`` checks.
 
 Among the cases that held were the bench itself (reproduced at 1.054 and 0.951), 20 fF on Z against routed CK wires of 2.3 to 8.1 fF, the complementary networks and power-up of SBD_PC, REQ rising right after ACK falls, Metal2 inside the cells against vertical routes and abutment, and OpenSTA reading both corner libraries.
 

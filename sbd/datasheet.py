@@ -4,6 +4,7 @@ import sys
 from bisect import bisect_right
 from pathlib import Path
 
+from sbd.characterise.constraint import CONSTRAINT_LOAD, CONSTRAINT_SLEW
 from sbd.liberty import Library, LibertyError, attribute, direction, number, text
 from sbd.liberty import numbers as liberty_numbers
 
@@ -234,7 +235,8 @@ def tables(cell_name, libraries, kit_names, kit_libraries):
     checks = {corner: constraints(libraries[corner], cell_name) for corner in corners}
     keys = same_keys(checks, f"{cell_name}: timing checks")
     if keys:
-        lines += table_head("Timing checks, scalar, with 50 ps edges on both pins and 1 fF on each output",
+        lines += table_head(f"Timing checks, scalar, with {CONSTRAINT_SLEW * 1000:g} ps edges on both pins and "
+                            f"{CONSTRAINT_LOAD * 1000:g} fF on each output",
                             ["Check", *[f"{c} (ps)" for c in corners]])
         for pin, related, kind, edge in keys:
             if kind == "min_pulse_width":
